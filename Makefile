@@ -1,0 +1,66 @@
+# iref build and checks
+
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PDK ?= sky130A
+export PDK
+
+CELLS := lntc4 lntc5 subtracter trim_mirror ramp comparator
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+SAR_SOURCES := rtl/iref_sar.sv rtl/iref_sar_cosim.sv
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists sar powerup check sar-test unit-test clean
+
+all: netlists sar
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell
+# xschem needs ~/.xschem, and runs that start together need the memory undo buffer.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	@echo "netlisting $<"
+	@xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+		-o $(abspath $(@D)) -N $*.raw.spice $< > $(@D)/$*.log 2>&1
+	@sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $(@D)/$*.raw.spice > $@
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; exit 1; }
+	@! grep -qE '(^| )net[0-9]+( |$$)' $@ || { echo "unnamed net in $@ (a pin left unlabelled)"; exit 1; }
+
+sar: build/sar/iref_sar_cosim.vvp
+
+# Compile the SAR for d_cosim
+build/sar/iref_sar_cosim.vvp: $(SAR_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $(SAR_SOURCES)
+
+build/sar/tb_iref_sar.vvp: rtl/iref_sar.sv tests/tb_iref_sar.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $^
+
+# Run the directed test of the SAR
+sar-test: build/sar/tb_iref_sar.vvp
+	vvp -n $<
+
+# Run the tests of the measurement scripts
+unit-test:
+	python3 -m unittest discover -s tests -v
+
+# Run the power-up calibration at typical
+powerup: all
+	signoff sim signoff/iref.toml powerup --corner tt
+
+# Run every check
+check: all sar-test unit-test
+	@status=0; \
+	for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; \
+	exit $$status
+
+clean:
+	rm -rf build

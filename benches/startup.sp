@@ -1,0 +1,58 @@
+* iref start-up of both sources from a supply ramp
+
+.include ../spice/iref_core.spice
+.include ../spice/iref_analog.spice
+
+.param ramp_us=10
+.param ramp_end={ramp_us*1u}
+.param stop_time={ramp_us*1u+40u}
+
+* supply ramp through 0.5 Ohm
+vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
+rsupply supply VDD 0.5
+
+.include analog_drive.spice
+
+* current sense copies of the two sources
+* Each copies one unit of the source's own mirror, so it reads the source
+* current without loading the loop.
+vsense4 sense4 0 0.6
+xsense4 sense4 xdut.x1.ng4 0 0 sky130_fd_pr__nfet_01v8 W={sense4_w} L={sense4_l} nf=1 ad={sense4_w*0.29} as={sense4_w*0.29} pd={2*(sense4_w+0.29)} ps={2*(sense4_w+0.29)} nrd={0.29/sense4_w} nrs={0.29/sense4_w}
+vsense5 sense5 0 1.0
+xsense5 sense5 xdut.x1.pd5 VDD VDD sky130_fd_pr__pfet_01v8_lvt W={sense5_w} L={sense5_l} nf=1 ad={sense5_w*0.29} as={sense5_w*0.29} pd={2*(sense5_w+0.29)} ps={2*(sense5_w+0.29)} nrd={0.29/sense5_w} nrs={0.29/sense5_w}
+
+.tran 20n {stop_time} 0 200n
+
+.control
+save i(vsense4) i(vsense5)
+run
+let stop = vecmax(time)
+let ramp_end = stop - 40u
+
+* last time each copy lies outside 1% of its final current
+* A source that never left the zero-current state reads as 1000 us.
+meas tran final4 find i(vsense4) at=$&stop
+meas tran final5 find i(vsense5) at=$&stop
+let final5 = abs(final5)
+let outside4 = abs(i(vsense4) / final4 - 1) gt 0.01
+let outside5 = abs(abs(i(vsense5)) / final5 - 1) gt 0.01
+let lntc4_us = (vecmax(time * outside4) - ramp_end) * 1e6
+let lntc5_us = (vecmax(time * outside5) - ramp_end) * 1e6
+if lntc4_us < 0
+  let lntc4_us = 0
+end
+if lntc5_us < 0
+  let lntc5_us = 0
+end
+if final4 < 1e-7
+  let lntc4_us = 1000
+end
+if final5 < 1e-7
+  let lntc5_us = 1000
+end
+let i1_ua = final4 * 1e6
+let i2_ua = final5 * 1e6
+print lntc4_us lntc5_us i1_ua i2_ua
+.endc
+
+.end

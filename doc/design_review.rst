@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan was reviewed before design work started, and again by a second reading
+of the plan and the specification. Every case below was worked by hand from the
+plan, not simulated. The table gives each case, its severity, what was done and
+the test or run that now covers it. Where no run covers a case yet, the table
+says so, and the case stands on the pending list (``signoff/pending``).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - With five clocks a bit, CMP was sampled 1 us after the ramp's release, so
+       every trial read low and the code ran to 63 (+52%).
+     - blocker
+     - Six clocks a bit. CMP goes through a two-stage synchroniser that samples
+       at every edge, and the decision at edge 6 reads the value that CMP had at
+       edge 4, two periods after the release at edge 2.
+     - Directed test ``tests/tb_iref_sar.sv`` (crossing at 1.9 us clears every
+       bit, 2.1 us keeps every bit, capture two periods after release).
+       Rows ``calibrated`` and ``calibrated_tt``.
+   * - IRAMP flows through the reset switch while RAMP_RST is high, so the ramp
+       starts from IRAMP x Ron. At several kOhm this is -5% to -10%.
+     - blocker
+     - A wide, short nfet_01v8 switch with Ron x C below 5 ns at ss and 1.62 V.
+       The off leakage is held below 10 nA at ff_hot.
+     - Bench ``ramp`` (rows ``ramp_pedestal`` and ``ramp_leakage`` at every
+       corner). The power-up bench also prints the pedestal in the circuit.
+   * - pfet_01v8 has a threshold near 1.04 V and fits no stack at 1.62 V.
+     - blocker
+     - pfet_01v8_lvt in every signal path, pfet_01v8 only as an off-switch.
+     - Bench ``headroom`` (rows ``headroom_core``, ``headroom_trim`` and
+       ``headroom_comparator`` at every corner). Rows ``supply`` and
+       ``calibrated`` at ss_cold.
+   * - The driver drain and the mirror output of each loop follow VDD. The loop
+       and the subtraction multiply the copy error to about 6.5% over the
+       supply range.
+     - blocker
+     - Cascodes on the driver drains and mirror outputs of both loops and on
+       both subtracter copies.
+     - Row ``supply`` at every corner.
+   * - Cancelling only the slope of I1 and N x I2 at 27 C leaves a bow of about
+       7.5% over temperature.
+     - major
+     - The operating points match both slope and bow, and N is chosen by the
+       smallest peak of a temperature sweep at all three corners.
+     - Row ``temperature`` at every corner.
+   * - At ss the threshold step of lntc4 shrinks while I2 rises, so Id falls by
+       about a third and the code runs out of range.
+     - blocker
+     - Geometries whose threshold shifts track, and an untrimmed output at code
+       32 near 1.1 times the target.
+     - Row ``final_code`` (4 to 59, at 27 C at every corner) and the untrimmed
+       current printed by ``tempco``.
+   * - An nfet_01v8 stack in lntc5 needs more overdrive than the headroom at
+       ss_cold allows.
+     - minor
+     - lntc5 in nfet_01v8_lvt, loop-gain target 0.3.
+     - Rows ``loop_lntc5`` and ``start_lntc5``.
+   * - The supply-noise budget counted each gate line once, without the
+       multipliers of the subtraction and the loops, and reached 3.3%.
+     - major
+     - Each line carries its multiplier, with capacitance ratios of at least 300
+       on NG4, PD5 and the trim lines and 2000 inside the loops.
+     - Row ``supply_noise`` at every corner.
+   * - A mismatch sigma of 2% fails the 30-sample temperature row for about one
+       seed set in six.
+     - major
+     - Device areas for a sigma of 1.5% (about 100 um2 for each source NMOS,
+       350 to 400 um2 for each lntc4 PMOS mirror device).
+     - Row ``temperature_mismatch`` (30 samples).
+   * - The plan drew Id flowing out of IDIFF into the trim mirror.
+     - minor
+     - The trim mirror's PMOS diode sources Id into IDIFF.
+     - None needed.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Only the three drawn leaves are extracted, so the NG4, PD5, IDIFF and KICK
+       wires between them are never extracted and, once the leaves lose their
+       estimated loads, carry no parasitics at all. A further 5 fF from NG4 to
+       VDD moves the supply-noise figure from 2.8% to 3.5% while the row still
+       reads 2.8%.
+     - major
+     - iref_core is to be drawn as one Magic cell holding the three leaves and
+       the wiring between them, with its own DRC and LVS, and its extracted
+       netlist with coupling capacitance is simulated in tempco, supply and
+       psr.
+     - Not built yet: no block is drawn. The case stands on the pending list.
+   * - The supply-noise bench ran at code 32, where the output can lie far above
+       its calibrated value. The fixed charge term then counts for less than it
+       does in the product (0.89% against 1.35% at ff_hot).
+     - major
+     - The psr bench first finds the code that calibration reaches at its
+       corner (from the output at code 32, the linear gain of the mirror and the
+       capacitance of a twin of the ramp capacitor), and runs at that code.
+     - Row ``supply_noise`` at every corner, with the code printed as
+       ``psr_code``.
+
+Departures from the plan
+------------------------
+
+- The code bus is six ports, CODE5 to CODE0, because ngspice reads brackets in
+  a node name as a vector index.
+- BIAS is the PD5 line of lntc5. The comparator's tail is made of copies of the
+  lntc5 PMOS unit, so it needs no bias branch of its own.
+- The power-up bench stops at 100 us. DONE rises 68 clocks after the reset
+  release at 12 us, so IOUT and the supply current are averaged from 5 to 15 us
+  after DONE. A longer run adds nothing but CPU time.
