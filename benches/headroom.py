@@ -27,7 +27,10 @@ def devices(text):
         if words[0] == "device":
             names = words[1:]
             for name in names:
-                found.setdefault(name, {})
+                # ngspice cuts names to 21 characters, so two devices can print alike
+                if name in found:
+                    raise ValueError(f"device {name} printed twice, so its name was cut short")
+                found[name] = {}
         elif words[0] in FIELDS and names:
             if len(words) != len(names) + 1:
                 raise ValueError(f"a row of {len(words) - 1} values under {len(names)} devices: {line.strip()}")

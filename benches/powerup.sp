@@ -34,7 +34,7 @@ xtwin VDD 0 twin 0 ramp
 icharge 0 twin pwl(0 0 20u 0 20.001u 5u 22.001u 5u 22.002u 0)
 
 .control
-save v(DONE) v(twin) i(vsense) i(vsupply) v(xdut.x1.ramp) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+save v(DONE) v(twin) i(vsense) i(vsupply) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 tran 10n 100u 0 20n
 meas tran twin_start find v(twin) at=19.9u
 meas tran twin_end find v(twin) at=22.5u
@@ -45,7 +45,6 @@ let window_start = done_time + 5u
 let window_end = done_time + 15u
 meas tran iout_avg avg i(vsense) from=$&window_start to=$&window_end
 meas tran supply_avg avg i(vsupply) from=$&window_start to=$&window_end
-meas tran pedestal_volts find v(xdut.x1.ramp) at=40u
 let error_pct = abs(iout_avg / target - 1) * 100
 let done_cycles = done_time / 1u
 let idd_ua = -supply_avg * 1e6
@@ -57,9 +56,8 @@ meas tran bit3 find v(xdut.code3) at=$&window_start
 meas tran bit2 find v(xdut.code2) at=$&window_start
 meas tran bit1 find v(xdut.code1) at=$&window_start
 meas tran bit0 find v(xdut.code0) at=$&window_start
-let code = 32 * (bit5 > 0.9) + 16 * (bit4 > 0.9) + 8 * (bit3 > 0.9) + 4 * (bit2 > 0.9) + 2 * (bit1 > 0.9) + (bit0 > 0.9)
-let pedestal_pct = pedestal_volts / 0.6 * 100
-print error_pct done_cycles idd_ua iout_ua cap_pf code pedestal_pct
+let code = 32 * (bit5 gt 0.9) + 16 * (bit4 gt 0.9) + 8 * (bit3 gt 0.9) + 4 * (bit2 gt 0.9) + 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
+print error_pct done_cycles idd_ua iout_ua cap_pf code
 .endc
 
 .end

@@ -16,7 +16,7 @@ xtwin VDD 0 twin 0 ramp
 vtwin twin 0 dc 0 ac 1
 
 .control
-save i(vsense)
+save i(vsense) i(vtwin)
 
 * find the code that calibration reaches here
 op

@@ -31,10 +31,10 @@ let ramp_end = stop - 40u
 
 * last time each copy lies outside 1% of its final current
 * A source that never left the zero-current state reads as 1000 us.
-meas tran final4 find i(vsense4) at=$&stop
-meas tran final5 find i(vsense5) at=$&stop
-let final5 = abs(final5)
-let outside4 = abs(i(vsense4) / final4 - 1) gt 0.01
+let last = length(time) - 1
+let final4 = abs(i(vsense4)[$&last])
+let final5 = abs(i(vsense5)[$&last])
+let outside4 = abs(abs(i(vsense4)) / final4 - 1) gt 0.01
 let outside5 = abs(abs(i(vsense5)) / final5 - 1) gt 0.01
 let lntc4_us = (vecmax(time * outside4) - ramp_end) * 1e6
 let lntc5_us = (vecmax(time * outside5) - ramp_end) * 1e6

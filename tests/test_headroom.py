@@ -48,6 +48,11 @@ class HeadroomTest(unittest.TestCase):
         with self.assertRaises(ValueError):
             headroom.devices(text)
 
+    def test_repeated_name_fails(self):
+        # a device table printed twice stands for two devices cut to one name
+        with self.assertRaises(ValueError):
+            headroom.devices(self.table + "\n" + self.table)
+
     def test_empty_log_fails(self):
         with self.assertRaises(ValueError):
             headroom.devices("ngspice printed nothing useful\n")
