@@ -13,7 +13,7 @@ SAR_SOURCES := rtl/iref_sar.sv rtl/iref_sar_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar powerup check sar-test unit-test clean
+.PHONY: all netlists sar powerup check sar-test unit-test generated-test clean
 
 all: netlists sar
 
@@ -45,6 +45,11 @@ build/sar/tb_iref_sar.vvp: rtl/iref_sar.sv tests/tb_iref_sar.sv
 sar-test: build/sar/tb_iref_sar.vvp
 	vvp -n $<
 
+# Check that each generated schematic matches its generator
+generated-test:
+	@echo "checking xschem/trim_mirror.sch against xschem/trim_mirror.py"
+	@python3 xschem/trim_mirror.py | diff -q - xschem/trim_mirror.sch
+
 # Run the tests of the measurement scripts
 unit-test:
 	python3 -m unittest discover -s tests -v
@@ -54,7 +59,7 @@ powerup: all
 	signoff sim signoff/iref.toml powerup --corner tt
 
 # Run every check
-check: all sar-test unit-test
+check: all sar-test unit-test generated-test
 	@status=0; \
 	for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

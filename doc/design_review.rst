@@ -33,7 +33,7 @@ Plan review
      - A wide, short nfet_01v8 switch with Ron x C below 5 ns at ss and 1.62 V.
        The off leakage is held below 10 nA at ff_hot.
      - Bench ``ramp`` (rows ``ramp_pedestal`` and ``ramp_leakage`` at every
-       corner). The power-up bench also prints the pedestal in the circuit.
+       corner).
    * - pfet_01v8 has a threshold near 1.04 V and fits no stack at 1.62 V.
      - blocker
      - pfet_01v8_lvt in every signal path, pfet_01v8 only as an off-switch.

@@ -28,3 +28,40 @@ powerup stopped on its code line
   Symptom: ``ambiguous output redirect`` and no figures.
   Cause: in a ``let`` line ngspice reads ``>`` as a redirection of output.
   Fix: compare with ``gt``.
+
+Trim mirror
+-----------
+
+Input cascode in triode at ff_hot
+  Symptom: the input cascode sat 108 mV into triode at ff_hot.
+  Cause: in the input branch the cascode gets only the mirror's source-gate
+  voltage less its own drop, and the lvt threshold falls to about 0.19 V hot.
+  Fix: a long, narrow unit (0.5/14) with a larger margin between source-gate
+  voltage and saturation voltage, and short cascodes.
+
+IRAMP leaked with CAL_EN low
+  Symptom: 0.6 uA (19%) still reached IRAMP at ff_hot with the copy off.
+  Cause: cutting off the lvt cascodes alone leaves their subthreshold current.
+  Fix: a pfet_01v8 rail switch on the IRAMP array, with equal switches on the
+  IOUT array and the input so that every stack drops the same 3 mV.
+
+Cascode line coupled to the switch drivers
+  Symptom: the cascode line's capacitance ratio was 26 to 80.
+  Cause: pfet_01v8_lvt pass devices coupled the line to drivers that sit on
+  VSS while the pass is on.
+  Fix: nfet_01v8_lvt pass devices, whose gate sits at VDD when on (ratio about
+  480).
+
+No model bin for thin fingers
+  Symptom: ``could not find a valid modelname`` for W 8.4 um with 20 fingers.
+  Cause: 0.42 um fingers at that length have no bin, nor has L above 20 um.
+  Fix: 0.5 um fingers.
+
+Ramp
+----
+
+Ramp drivers leaked at ff_hot
+  Symptom: the ramp's inverter pull-ups were pfet_01v8_lvt, which leak about
+  0.4 uA each at ff_hot with the gate at the source.
+  Cause: the off-state budget of 0.5 uA was spent on logic leakage.
+  Fix: pfet_01v8 pull-ups.

@@ -8,24 +8,24 @@ C {iopin.sym} -400 -600 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -400 -580 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -400 -560 0 0 {name=p3 lab=RAMP}
 C {iopin.sym} -400 -540 0 0 {name=p4 lab=RAMP_RST}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -300 0 0 {name=M1 L=0.35 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -300 0 0 {name=M1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=RAMP_RST}
 C {lab_pin.sym} 20 -270 0 0 {name=l3 lab=RST_B}
 C {lab_pin.sym} 20 -300 0 0 {name=l4 lab=VDD}
-T {input inverter pull-up: 2x NMOS width for a balanced edge} 60 -350 0 0 0.2 0.2 {}
+T {input inverter pull-up: pfet_01v8, since an lvt device leaks 0.4 uA at ff_hot} 60 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -180 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -210 0 0 {name=l5 lab=RST_B}
 C {lab_pin.sym} -20 -180 0 0 {name=l6 lab=RAMP_RST}
 C {lab_pin.sym} 20 -150 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -180 0 0 {name=l8 lab=VSS}
 T {input inverter: minimum size, light load} 60 -230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M3 L=0.35 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -300 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 280 -300 0 0 {name=l10 lab=RST_B}
 C {lab_pin.sym} 320 -270 0 0 {name=l11 lab=GATE}
 C {lab_pin.sym} 320 -300 0 0 {name=l12 lab=VDD}
-T {driver pull-up: turns the switch on within 1 ns} 360 -350 0 0 0.2 0.2 {}
+T {driver pull-up: pfet_01v8 for low leakage, turns the switch on within 2 ns} 360 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -180 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -210 0 0 {name=l13 lab=GATE}
 C {lab_pin.sym} 280 -180 0 0 {name=l14 lab=RST_B}
