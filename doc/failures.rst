@@ -65,3 +65,38 @@ Ramp drivers leaked at ff_hot
   0.4 uA each at ff_hot with the gate at the source.
   Cause: the off-state budget of 0.5 uA was spent on logic leakage.
   Fix: pfet_01v8 pull-ups.
+
+Comparator
+----------
+
+Slow first stage
+  Symptom: the first cut took 32 ns and 4.5 uA after the crossing.
+  Cause: the cross-coupled loads were ratioed by length at minimum width,
+  which gave a ratio near 0.9 instead of 0.5.
+  Fix: the ratio is set by the number of identical single-finger units.
+
+Mirror ratios drifted with fingers
+  Symptom: an nf=2 NMOS carried 78% of two nf=1 devices.
+  Cause: the finger geometry changes the model's effective width.
+  Fix: ratios are made from repeated single-finger instances.
+
+Leakage while disabled
+  Symptom: 0.85 uA from VDD at ff_hot with CAL_EN low.
+  Cause: pfet_01v8_lvt at L 0.35 um leaks about 0.4 uA/um hot.
+  Fix: L of 1 um or more on every lvt PMOS that must be off (6 nA/um).
+
+Offset moved across corners
+  Symptom: the offset ran from -1.7 to -8.5 mV between corners.
+  Cause: the output copy's drain voltage followed the supply.
+  Fix: a cascode on the copy with its gate on the tail node.
+
+Drop across the enable switch
+  Symptom: the tail's off-switch dropped 0.17 to 0.24 V.
+  Cause: body effect on a narrow pfet_01v8.
+  Fix: W 4 um with its well on its own source.
+
+Glitch at enable
+  Symptom: CMP glitched at the enable edge at ff_hot.
+  Cause: a current limit gated by ENB left the detector node floating while
+  disabled.
+  Fix: the limit was removed.
