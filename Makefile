@@ -49,6 +49,9 @@ sar-test: build/sar/tb_iref_sar.vvp
 generated-test:
 	@echo "checking xschem/trim_mirror.sch against xschem/trim_mirror.py"
 	@python3 xschem/trim_mirror.py | diff -q - xschem/trim_mirror.sch
+	@echo "checking the core schematics against xschem/core_cells.py"
+	@rm -rf build/generated && python3 xschem/core_cells.py build/generated > /dev/null
+	@for cell in lntc4 lntc5 subtracter; do diff -q build/generated/$$cell.sch xschem/$$cell.sch || exit 1; done
 
 # Run the tests of the measurement scripts
 unit-test:

@@ -17,9 +17,9 @@ rsupply supply VDD 0.5
 * Each copies one unit of the source's own mirror, so it reads the source
 * current without loading the loop.
 vsense4 sense4 0 0.6
-xsense4 sense4 xdut.x1.ng4 0 0 sky130_fd_pr__nfet_01v8 W={sense4_w} L={sense4_l} nf=1 ad={sense4_w*0.29} as={sense4_w*0.29} pd={2*(sense4_w+0.29)} ps={2*(sense4_w+0.29)} nrd={0.29/sense4_w} nrs={0.29/sense4_w}
+xsense4 sense4 xdut.x1.ng4 0 0 sky130_fd_pr__nfet_01v8 W=2.3 L=8.96 nf=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.126 nrs=0.126
 vsense5 sense5 0 1.0
-xsense5 sense5 xdut.x1.pd5 VDD VDD sky130_fd_pr__pfet_01v8_lvt W={sense5_w} L={sense5_l} nf=1 ad={sense5_w*0.29} as={sense5_w*0.29} pd={2*(sense5_w+0.29)} ps={2*(sense5_w+0.29)} nrd={0.29/sense5_w} nrs={0.29/sense5_w}
+xsense5 sense5 xdut.bias VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 
 .tran 20n {stop_time} 0 200n
 
@@ -50,9 +50,9 @@ end
 if final5 < 1e-7
   let lntc5_us = 1000
 end
-let i1_ua = final4 * 1e6
-let i2_ua = final5 * 1e6
-print lntc4_us lntc5_us i1_ua i2_ua
+let unit4_ua = final4 * 1e6
+let unit5_ua = final5 * 1e6
+print lntc4_us lntc5_us unit4_ua unit5_ua
 .endc
 
 .end

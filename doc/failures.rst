@@ -100,3 +100,41 @@ Glitch at enable
   Cause: a current limit gated by ENB left the detector node floating while
   disabled.
   Fix: the limit was removed.
+
+Reference core
+--------------
+
+lntc4 current rose at ss
+  Symptom: with 0.7 um NG units, I1 rose by 13% at ss.
+  Cause: at that width the units' effective width shrinks at ss, which
+  outweighs the threshold step.
+  Fix: 2.3 um units, which balance the two effects.
+
+lntc5 driver out of saturation
+  Symptom: a series-stacked lntc5 driver failed the saturation check, and a
+  single narrow driver then let I2 fall at ss.
+  Cause: the driver needs a very small W/L, which the model bins cap at
+  L 20 um.
+  Fix: one narrow 0.837/20 driver, with I2 raised to 1.65 uA so that it still
+  tracks across corners.
+
+Start-up stalled on the cascode biases
+  Symptom: lntc5's NG stopped at 0.49 V after the supply ramp.
+  Cause: the cascode biases were fed from the loop's own current, which is
+  zero before start-up.
+  Fix: the injector pulls PD5 low, and lntc4's NMOS cascode bias is fed from
+  NG.
+
+lntc4 started slowly
+  Symptom: lntc4 took over 30 us to start from a weak clamp on NG.
+  Fix: a two-unit kick source from lntc5, with a dump in lntc4 gated by its
+  cascode bias.
+
+Fatal model error for a long bleed device
+  Symptom: ``Pclm not positive`` for pfet_01v8 W 0.42 L 20 at ss and -20 C.
+  Fix: lengths of 8 um or less.
+
+Kick injector broke DC convergence
+  Symptom: an injector into KICK gated by the start-up node left the
+  operating point without convergence.
+  Fix: the gated injector was removed, and an lvt device enters KICK into NG.

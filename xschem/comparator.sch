@@ -23,17 +23,92 @@ C {lab_pin.sym} -380 -430 0 0 {name=l5 lab=ENB}
 C {lab_pin.sym} -380 -370 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} -420 -400 0 0 {name=l7 lab=CAL_EN}
 C {lab_pin.sym} -380 -400 0 0 {name=l8 lab=VSS}
-T {tail: two BIAS units (W 2, L 4), 2.8 uA. One unit gives about 40 ns of delay.} 0 -1000 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -900 0 0 {name=MT1 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -930 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 20 -870 0 0 {name=l10 lab=TAILU}
-C {lab_pin.sym} -20 -900 0 0 {name=l11 lab=BIAS}
-C {lab_pin.sym} 20 -900 0 0 {name=l12 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 150 -900 0 0 {name=MT2 L=4 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 170 -930 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 170 -870 0 0 {name=l14 lab=TAILU}
-C {lab_pin.sym} 130 -900 0 0 {name=l15 lab=BIAS}
-C {lab_pin.sym} 170 -900 0 0 {name=l16 lab=VDD}
+T {tail: 17 units of the lntc5 PMOS (W 4, L 8) on BIAS, 2.8 uA at tt. One BIAS-sized pair of units gives about 40 ns.} -400 -1300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -400 -1200 0 0 {name=MT1 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -380 -1230 0 0 {name=lt1 lab=VDD}
+C {lab_pin.sym} -380 -1170 0 0 {name=lt2 lab=TAILU}
+C {lab_pin.sym} -420 -1200 0 0 {name=lt3 lab=BIAS}
+C {lab_pin.sym} -380 -1200 0 0 {name=lt4 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -250 -1200 0 0 {name=MT2 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -230 -1230 0 0 {name=lt5 lab=VDD}
+C {lab_pin.sym} -230 -1170 0 0 {name=lt6 lab=TAILU}
+C {lab_pin.sym} -270 -1200 0 0 {name=lt7 lab=BIAS}
+C {lab_pin.sym} -230 -1200 0 0 {name=lt8 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 -1200 0 0 {name=MT3 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -80 -1230 0 0 {name=lt9 lab=VDD}
+C {lab_pin.sym} -80 -1170 0 0 {name=lt10 lab=TAILU}
+C {lab_pin.sym} -120 -1200 0 0 {name=lt11 lab=BIAS}
+C {lab_pin.sym} -80 -1200 0 0 {name=lt12 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 50 -1200 0 0 {name=MT4 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 70 -1230 0 0 {name=lt13 lab=VDD}
+C {lab_pin.sym} 70 -1170 0 0 {name=lt14 lab=TAILU}
+C {lab_pin.sym} 30 -1200 0 0 {name=lt15 lab=BIAS}
+C {lab_pin.sym} 70 -1200 0 0 {name=lt16 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -1200 0 0 {name=MT5 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 220 -1230 0 0 {name=lt17 lab=VDD}
+C {lab_pin.sym} 220 -1170 0 0 {name=lt18 lab=TAILU}
+C {lab_pin.sym} 180 -1200 0 0 {name=lt19 lab=BIAS}
+C {lab_pin.sym} 220 -1200 0 0 {name=lt20 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 350 -1200 0 0 {name=MT6 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 370 -1230 0 0 {name=lt21 lab=VDD}
+C {lab_pin.sym} 370 -1170 0 0 {name=lt22 lab=TAILU}
+C {lab_pin.sym} 330 -1200 0 0 {name=lt23 lab=BIAS}
+C {lab_pin.sym} 370 -1200 0 0 {name=lt24 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -1200 0 0 {name=MT7 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 520 -1230 0 0 {name=lt25 lab=VDD}
+C {lab_pin.sym} 520 -1170 0 0 {name=lt26 lab=TAILU}
+C {lab_pin.sym} 480 -1200 0 0 {name=lt27 lab=BIAS}
+C {lab_pin.sym} 520 -1200 0 0 {name=lt28 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 650 -1200 0 0 {name=MT8 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 670 -1230 0 0 {name=lt29 lab=VDD}
+C {lab_pin.sym} 670 -1170 0 0 {name=lt30 lab=TAILU}
+C {lab_pin.sym} 630 -1200 0 0 {name=lt31 lab=BIAS}
+C {lab_pin.sym} 670 -1200 0 0 {name=lt32 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -1200 0 0 {name=MT9 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 -1230 0 0 {name=lt33 lab=VDD}
+C {lab_pin.sym} 820 -1170 0 0 {name=lt34 lab=TAILU}
+C {lab_pin.sym} 780 -1200 0 0 {name=lt35 lab=BIAS}
+C {lab_pin.sym} 820 -1200 0 0 {name=lt36 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 950 -1200 0 0 {name=MT10 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 970 -1230 0 0 {name=lt37 lab=VDD}
+C {lab_pin.sym} 970 -1170 0 0 {name=lt38 lab=TAILU}
+C {lab_pin.sym} 930 -1200 0 0 {name=lt39 lab=BIAS}
+C {lab_pin.sym} 970 -1200 0 0 {name=lt40 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -1200 0 0 {name=MT11 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1120 -1230 0 0 {name=lt41 lab=VDD}
+C {lab_pin.sym} 1120 -1170 0 0 {name=lt42 lab=TAILU}
+C {lab_pin.sym} 1080 -1200 0 0 {name=lt43 lab=BIAS}
+C {lab_pin.sym} 1120 -1200 0 0 {name=lt44 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 -1200 0 0 {name=MT12 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1270 -1230 0 0 {name=lt45 lab=VDD}
+C {lab_pin.sym} 1270 -1170 0 0 {name=lt46 lab=TAILU}
+C {lab_pin.sym} 1230 -1200 0 0 {name=lt47 lab=BIAS}
+C {lab_pin.sym} 1270 -1200 0 0 {name=lt48 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -1200 0 0 {name=MT13 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1420 -1230 0 0 {name=lt49 lab=VDD}
+C {lab_pin.sym} 1420 -1170 0 0 {name=lt50 lab=TAILU}
+C {lab_pin.sym} 1380 -1200 0 0 {name=lt51 lab=BIAS}
+C {lab_pin.sym} 1420 -1200 0 0 {name=lt52 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1550 -1200 0 0 {name=MT14 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1570 -1230 0 0 {name=lt53 lab=VDD}
+C {lab_pin.sym} 1570 -1170 0 0 {name=lt54 lab=TAILU}
+C {lab_pin.sym} 1530 -1200 0 0 {name=lt55 lab=BIAS}
+C {lab_pin.sym} 1570 -1200 0 0 {name=lt56 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 -1200 0 0 {name=MT15 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1720 -1230 0 0 {name=lt57 lab=VDD}
+C {lab_pin.sym} 1720 -1170 0 0 {name=lt58 lab=TAILU}
+C {lab_pin.sym} 1680 -1200 0 0 {name=lt59 lab=BIAS}
+C {lab_pin.sym} 1720 -1200 0 0 {name=lt60 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1850 -1200 0 0 {name=MT16 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1870 -1230 0 0 {name=lt61 lab=VDD}
+C {lab_pin.sym} 1870 -1170 0 0 {name=lt62 lab=TAILU}
+C {lab_pin.sym} 1830 -1200 0 0 {name=lt63 lab=BIAS}
+C {lab_pin.sym} 1870 -1200 0 0 {name=lt64 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 -1200 0 0 {name=MT17 L=8 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2020 -1230 0 0 {name=lt65 lab=VDD}
+C {lab_pin.sym} 2020 -1170 0 0 {name=lt66 lab=TAILU}
+C {lab_pin.sym} 1980 -1200 0 0 {name=lt67 lab=BIAS}
+C {lab_pin.sym} 2020 -1200 0 0 {name=lt68 lab=VDD}
 T {off-switch: W 4 on its own well, 40 mV drop at ss_cold} 300 -960 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -930 0 0 {name=l17 lab=TAILU}
