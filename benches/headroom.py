@@ -11,9 +11,12 @@ FIELDS = ("vds", "vdsat", "vgs", "vth", "id")
 
 # A device in a bias stack conducts and sits near threshold. Switches,
 # inverters and MOS capacitors are left out: switches and inverters run
-# far above threshold, capacitors and off devices carry no current.
+# far above threshold, capacitors and off devices carry no current. A switch
+# whose source sits well below VDD is not far above threshold, so switches
+# that are meant to sit in triode are named MSW in the schematics.
 LEAST_CURRENT = 1e-9
 MOST_OVERDRIVE = 0.4
+SWITCH = ".xmsw"
 
 
 def devices(text):
@@ -49,7 +52,7 @@ def margins(found):
     result = {}
     for block, prefix in BLOCKS.items():
         stack = {name: values for name, values in found.items()
-                 if name.startswith(prefix) and abs(values["id"]) > LEAST_CURRENT
+                 if name.startswith(prefix) and SWITCH not in name and abs(values["id"]) > LEAST_CURRENT
                  and abs(values["vgs"]) - abs(values["vth"]) < MOST_OVERDRIVE}
         if not stack:
             raise ValueError(f"no stack device of block {block} under {prefix}")

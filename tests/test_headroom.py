@@ -32,6 +32,12 @@ class HeadroomTest(unittest.TestCase):
         self.assertFalse(result["trim"][1].startswith("m.xdut.x2.xm4"))
         self.assertFalse(result["core"][1].startswith("m.xdut.x1.x3.xm2"))
 
+    def test_named_switch_left_out(self):
+        # x4.xmsw1 is the comparator's enable switch in triode at -70 mV
+        result = headroom.margins(headroom.devices(self.table))
+        self.assertAlmostEqual(result["comparator"][0], 250.0, places=6)
+        self.assertFalse(".xmsw" in result["comparator"][1])
+
     def test_order_of_devices(self):
         # the same devices listed in the other order give the same worst
         lines = self.table.splitlines()

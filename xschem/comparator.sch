@@ -110,7 +110,7 @@ C {lab_pin.sym} 2020 -1170 0 0 {name=lt66 lab=TAILU}
 C {lab_pin.sym} 1980 -1200 0 0 {name=lt67 lab=BIAS}
 C {lab_pin.sym} 2020 -1200 0 0 {name=lt68 lab=VDD}
 T {off-switch: W 4 on its own well, 40 mV drop at ss_cold} 300 -960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=M1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -900 0 0 {name=MSW1 L=0.5 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -930 0 0 {name=l17 lab=TAILU}
 C {lab_pin.sym} 320 -870 0 0 {name=l18 lab=TAIL}
 C {lab_pin.sym} 280 -900 0 0 {name=l19 lab=ENB}
