@@ -30,7 +30,8 @@ let stop = vecmax(time)
 let ramp_end = stop - 40u
 
 * last time each copy lies outside 1% of its final current
-* A source that never left the zero-current state reads as 1000 us.
+* A source that never left the zero-current state reads as 1000 us. Its sense
+* unit then carries picoamperes, against 95 nA or more once it runs.
 let last = length(time) - 1
 let final4 = abs(i(vsense4)[$&last])
 let final5 = abs(i(vsense5)[$&last])
@@ -44,10 +45,10 @@ end
 if lntc5_us < 0
   let lntc5_us = 0
 end
-if final4 < 1e-7
+if final4 < 1e-8
   let lntc4_us = 1000
 end
-if final5 < 1e-7
+if final5 < 1e-8
   let lntc5_us = 1000
 end
 let unit4_ua = final4 * 1e6

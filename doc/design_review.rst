@@ -124,3 +124,29 @@ Departures from the plan
 - The power-up bench stops at 100 us. DONE rises 68 clocks after the reset
   release at 12 us, so IOUT and the supply current are averaged from 5 to 15 us
   after DONE. A longer run adds nothing but CPU time.
+- The trim mirror steers each binary group either to IOUT or to VSS through
+  its own pair of cascodes, instead of switching the group off. The mirror
+  units then never change state, so a code change does not disturb the gate
+  line. The unselected current (63 - code units) goes to VSS, about 2.1 uA at
+  code 32.
+- CAL_EN switches a pfet_01v8 rail switch on the IRAMP array. Cutting off the
+  lvt cascodes alone left 19% of IRAMP flowing at ff_hot. The IOUT array and
+  the input diode carry equal rail switches, so every stack drops the same.
+- The trim unit is pfet_01v8_lvt 0.5/14. Shorter units put the input cascode
+  into triode at ff_hot.
+- I2 is 1.65 uA instead of 1.4 uA, so that the narrow lntc5 driver (0.837/20,
+  17 um2, limited by the model's 20 um length bin) still tracks across
+  corners. The lntc4 loop gain is 0.55 instead of 0.65, as the bow match set
+  it.
+- The comparator's tail is 17 lntc5 PMOS units on BIAS (2.8 uA at tt) and the
+  comparator takes about 4 uA after the crossing, above the 1.5 uA of the
+  plan. A one-unit tail gave 40 ns of delay. The comparator is off after
+  calibration, so the supply-current row does not see it.
+- The comparator's random offset is about 11 mV (sigma of 12 tt_mm samples,
+  a block run outside CI), which moves the calibration by about 1.8% per
+  sigma. No locked row runs the calibration under mismatch, so this is an
+  open risk for the closing of the mismatch.
+- Every bench runs with raised DC iteration limits (itl1 1000, itl2 500). With
+  the defaults one point of the temperature sweep at -17 C stopped on a wrong
+  solution 3% off the curve, and the sweep carried on.
+

@@ -138,3 +138,11 @@ Kick injector broke DC convergence
   Symptom: an injector into KICK gated by the start-up node left the
   operating point without convergence.
   Fix: the gated injector was removed, and an lvt device enters KICK into NG.
+
+startup read lntc5 as never started at ff_hot
+  Symptom: lntc5_us was 1000 at ff_hot on both ramps, with the source
+  running.
+  Cause: the sense copy is one unit of the lntc5 mirror, which carries 95 nA
+  at ff_hot, below the bench's 100 nA floor for a source that never started.
+  Fix: the floor is 10 nA, still far above the picoamperes of the
+  zero-current state.

@@ -1,0 +1,170 @@
+# iref
+
+iref is a 5 uA master current reference for a wearable biopotential chip, in
+SKY130 for a 1.62 to 1.98 V supply and -20 to 85 C. Its core contains no
+resistor and no amplifier. Two self-biased sources, lntc4 and lntc5, give
+currents I1 and I2 that both fall with temperature, and a subtracter forms
+Id = I1 - N x I2, with N chosen so that the temperature coefficients cancel
+("A Compact Low-Power Supply-Insensitive CMOS Current Reference", Sections II
+and III). A cascoded 6-bit PMOS trim mirror scales Id to the output. At
+power-up a SAR sets the mirror code so that a copy of the output charges a
+16.7 pF MIM capacitor to 0.6 V in two periods of the 1 MHz clock, so the
+output follows the capacitor that sets the gm-C corners of the front end.
+
+```
+            KICK
+   +-------+----+-------+        +-------------+ IOUT  (to the load)
+   | lntc4 |    | lntc5 |  NG4   |             +------->
+   | I1    |    | I2 +  +--+     | trim_mirror |
+   |       |    | start |  |     | 48+code     | IRAMP      +---------+
+   +---+---+    +---+---+  v     | units of    +-----+----->| ramp    |
+       | NG4    PD5 |  +------------+ Id/20    |     |      | 16.7 pF |
+       +------------+->| subtracter |<-IDIFF---+     |      +----+----+
+                       +------------+  +-------+-----+      RAMP |
+                                          ^ CODE5..0             v
+   CLK ---> +----------------+ CODE       |  CAL_EN     +------------+
+   RST_N -> | SAR (d_cosim)  +------------+-------------> comparator |<-- VREF 0.6 V
+   DONE <---+                |<----------- CMP ---------+            |
+            +----------------+ RAMP_RST -> ramp          +------------+
+```
+
+## Results
+
+Every figure below comes from the schematic netlists (xschem cells with
+junction areas and estimated wire loads, hand-written SPICE above them), in
+the run of `signoff run signoff/iref.toml` made by `.ci/run` on a clean clone
+of this revision. No block is drawn yet, so no figure comes from an extracted
+layout, and no real-number model exists yet. Corners: tt (1.8 V, 27 C),
+ss_cold (ss, 1.62 V, -20 C, MIM capacitance high) and ff_hot (ff, 1.98 V,
+85 C, MIM capacitance low). The calibration rows run at 27 C at each corner's
+process and supply.
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| calibrated: output after calibration at 27 C, against C x 0.6 V / 2 us | 6% | 0.88% | 0.12% | 0.11% | met |
+| calibrated_tt | 6% | 0.88% | | | met |
+| done_cycles: clocks from a 10 us supply ramp to DONE | 300 | 79.5 | 79.5 | 79.5 | met |
+| supply_current after calibration, output included | 45 uA | 22.9 uA | | | met |
+| temperature: output change from its 27 C value, -20 to 85 C, codes 0, 32, 63 | 5% | 2.01% | 2.92% | 1.56% | met |
+| temperature_mismatch: 30 fixed-seed samples at tt, worst sample | 7% | 5.46% | | | met |
+| temperature_stretch | 2.5% | 2.01% | | | met (stretch) |
+| supply: output change over 1.62 to 1.98 V, code 32 | 2% | 0.12% | 0.06% | 0.20% | met |
+| supply_noise: half-period shift under a 100 mV, 20 MHz square wave, at the calibrated code | 3% | 0.40% | 0.36% | 0.39% | met |
+| loop_lntc4: largest loop-gain magnitude, 1 Hz to 10 GHz | 0.8 | 0.546 | 0.544 | 0.568 | met |
+| loop_lntc5 | 0.8 | 0.363 | 0.320 | 0.428 | met |
+| start_lntc4: settling after a 10 us / 1 ms supply ramp | 20 us | 2.6 / 0 us | 4.5 / 0 us | 1.5 / 0 us | met |
+| start_lntc5 | 20 us | 2.0 / 0 us | 3.9 / 0 us | 2.1 / 0 us | met |
+| model_agreement | 2% | | | | not built (pending) |
+| logic_bench, logic_reset | 0 | | | | not built (pending) |
+| flow_setup, flow_hold, flow_violations | 0 | | | | not built (pending) |
+
+Rows of the project's own:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ramp_pedestal: ramp start while the switch carries IRAMP | 0.25% | 0.094% | 0.111% | 0.084% |
+| ramp_leakage: off leakage of the ramp node at 0.6 V | 10 nA | 0.002 nA | 0.001 nA | 0.144 nA |
+| headroom_core: smallest saturation margin | 0 mV | 57.8 mV | 69.0 mV | 41.4 mV |
+| headroom_trim | 0 mV | 94.2 mV | 78.9 mV | 56.4 mV |
+| headroom_comparator | 0 mV | 200.9 mV | 275.9 mV | 88.3 mV |
+| final_code: code reached at 27 C | 4 to 59 | 24 | 39 | 10 |
+
+Other figures of the same run:
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| untrimmed output at code 32 and 27 C (tempco) | 5.62 uA | 5.19 uA | 6.12 uA |
+| ramp capacitance measured by powerup | 16.72 pF | 18.76 pF | 14.79 pF |
+| output after calibration at 27 C | 5.06 uA | 5.64 uA | 4.44 uA |
+| code used by psr | 23 | 36 | 10 |
+
+The untrimmed output spans -7.7% to +8.8% of its typical value across the
+corners, well inside the trim range. The comparator's random offset (about
+11 mV sigma, from 12 tt_mm samples of the comparator alone, outside CI) is
+not covered by any row yet, and can move the calibration by about 1.8% per
+sigma.
+
+## Blocks
+
+| Block | Form | Ports | Contents |
+|---|---|---|---|
+| lntc4 | xschem (generated by `xschem/core_cells.py`) | VDD VSS PD PG NG KICK | four-transistor LNTC source, cascoded, I1 about 3.2 uA |
+| lntc5 | xschem (generated by `xschem/core_cells.py`) | VDD VSS PD PG NG KICK | five-transistor LNTC source with the start-up of both sources, cascoded, I2 about 1.65 uA |
+| subtracter | xschem (generated by `xschem/core_cells.py`) | VDD VSS NG4 PD5 IDIFF | sinks 10 lntc4 units, sources 11 lntc5 units (N = 1.1), both cascoded |
+| trim_mirror | xschem (generated by `xschem/trim_mirror.py`) | VDD VSS IDIFF CODE5..CODE0 CAL_EN IOUT IRAMP | 20-unit input diode, two arrays of 48 + code units with steered cascodes |
+| ramp | xschem, hand-drawn | VDD VSS RAMP RAMP_RST | ten 1.67 pF cap_mim_m3_1 squares and the NMOS reset switch |
+| comparator | xschem, hand-drawn | VDD VSS INP INN CAL_EN BIAS CMP | PMOS-input pair, push-pull output, enable |
+| iref_core | SPICE, hand-written | VDD VSS IDIFF BIAS | the two sources and the subtracter |
+| iref_analog | SPICE, hand-written | VDD VSS CODE5..CODE0 CAL_EN RAMP_RST VREF IOUT CMP | core, trim mirror, ramp and comparator |
+| iref_top | SPICE, hand-written | VDD VSS CLK RST_N VREF IOUT DONE | iref_analog with the SAR in d_cosim |
+| iref_sar | SystemVerilog | clk rst_n cmp code[5:0] ramp_rst cal_en done | trim search |
+
+The code bus is six ports (CODE5 is the MSB), because ngspice reads brackets in
+a node name as a vector index. Every digital input of a leaf cell enters
+through a transistor inverter on VDD. The generated schematics are written by
+the scripts beside them, and `make check` fails if a schematic differs from
+its generator's output.
+
+## Calibration
+
+After RST_N rises, the SAR holds code 32 with CAL_EN high for 32 clocks, so
+that the comparator and the ramp copy settle. Each of the six bits then takes
+6 clocks: the trial bit is set with RAMP_RST high, RAMP_RST is released at
+edge 2, CMP is captured at edge 4 through a two-stage synchroniser, and the bit
+is cleared at edge 6 if the ramp had crossed 0.6 V. DONE rises 68 clocks after
+the reset release, with CAL_EN low, RAMP_RST high and the code held. RST_N low
+restarts the search at any time.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | in | 1 MHz calibration clock |
+| RST_N | in | active-low reset; its release starts calibration |
+| VREF | in | 0.6 V reference of the comparator |
+| IOUT | out | 5 uA output current, sourced into the load |
+| DONE | out | high once calibration has finished |
+
+## Using it
+
+You need the tools that `.ci/run` checks for (ngspice, xschem, Icarus
+Verilog, Python 3, make) and SKY130 under `PDK_ROOT` (default `/opt/pdk`).
+The project also needs `signoff`, the sign-off command that runs the benches
+at every corner and holds each figure to the specification. Only a run whose
+last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+failure stands on the pending list, `signoff/pending`, which CI prints.
+
+Run the power-up calibration at typical and print its figures:
+
+    make powerup
+
+Build everything and pass the tests (the SAR's directed test, the tests of
+the measurement scripts, the generated schematics, and `signoff run` on each
+configuration in `signoff/`):
+
+    make check
+
+CI runs `bash .ci/run`, which installs what is missing and then runs
+`make check`.
+
+## Benches
+
+Each bench is a plain ngspice deck in `benches/`. The output drives a
+diode-connected nfet_01v8 (W 4 um, L 1 um) with 50 fF, VREF comes from 0.6 V
+through 1 kOhm, CLK is 1 MHz with 1 ns edges through 100 Ohm, and the supply
+comes through 0.5 Ohm.
+
+| Bench | Holds | Prints |
+|---|---|---|
+| powerup | iref_top from a 10 us supply ramp, RST_N released 2 us after it | error_pct, done_cycles, idd_ua, iout_ua, cap_pf, code |
+| tempco | iref_analog at codes 0, 32 and 63, DC sweep -20 to 85 C | variation_pct, untrimmed_ua |
+| supply | iref_analog at code 32, DC sweep 1.62 to 1.98 V | variation_pct |
+| psr | iref_analog at the code that calibration reaches at the corner, 100 mV square wave at 20 MHz | shift_pct, psr_code |
+| loop | lntc4 and lntc5 with each loop broken between PD and PG | lntc4_gain, lntc5_gain |
+| startup | iref_core from a supply ramp of 10 us and 1 ms | lntc4_us, lntc5_us |
+| ramp | two ramp cells, one with its switch on carrying the current that charges it at 0.3 V/us, one off and held at 0.6 V | pedestal_pct, leakage_na, cap_pf, ron_ohm |
+| headroom | iref_analog with the ramp held at 0.6 V, operating point | core_mv, trim_mv, comparator_mv |
+
+## Documents
+
+- `doc/design_review.rst` holds the design review of the plan and the
+  departures from it.
+- `doc/failures.rst` holds the design failures met on the way.
