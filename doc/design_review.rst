@@ -52,7 +52,8 @@ Plan review
      - major
      - The operating points match both slope and bow, and N is chosen by the
        smallest peak of a temperature sweep at all three corners.
-     - Row ``temperature`` at every corner.
+     - Row ``temperature`` at every corner. No recorded temperature sweep of
+       each source alone exists yet (listed as pending).
    * - At ss the threshold step of lntc4 shrinks while I2 rises, so Id falls by
        about a third and the code runs out of range.
      - blocker

@@ -146,3 +146,30 @@ startup read lntc5 as never started at ff_hot
   at ff_hot, below the bench's 100 nA floor for a source that never started.
   Fix: the floor is 10 nA, still far above the picoamperes of the
   zero-current state.
+
+Integration
+-----------
+
+Comparator tail underfed on the real BIAS line
+  Symptom: the first whole-circuit power-up at tt calibrated 3.8% high, at
+  code 26 instead of 24.
+  Cause: the tail was two units sized for 1.4 uA each, but each lntc5 PMOS
+  unit on BIAS carries I2 / 10, about 0.17 uA, so the tail ran at 0.33 uA and
+  the comparator was slow.
+  Fix: a tail of 17 lntc5 units (W 4 um, L 8 um), 2.8 uA at tt. The error
+  fell to 0.88%.
+
+False point in the temperature sweep
+  Symptom: tempco read 4.75% at tt at code 63, although the curve stayed
+  within 2%.
+  Cause: with the default DC iteration limits the point at -17 C stopped on
+  a wrong solution 3% off the curve, and the sweep carried on.
+  Fix: itl1 1000 and itl2 500 for every bench, set once in the signoff
+  configuration. The figure is now 2.01%.
+
+Headroom read the comparator's enable switch as a stack
+  Symptom: headroom_comparator read -20 mV at tt.
+  Cause: the pfet_01v8 enable switch sits in triode by design, with its
+  source well below VDD, so its overdrive looked like a stack device's.
+  Fix: switches meant to sit in triode are named MSW, and the headroom
+  reader leaves them out.

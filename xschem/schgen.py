@@ -32,6 +32,10 @@ class Cell:
         self.items.append(("row",))
 
     def write(self, path):
+        with open(path, "w") as file:
+            file.write(self.render())
+
+    def render(self):
         out = [HEADER.rstrip("\n")]
         label = [0]
 
@@ -72,4 +76,4 @@ class Cell:
                 lab(x, y - 30, p); lab(x, y + 30, m)
             x += 160
         out.append("")
-        open(path, "w").write("\n".join(out))
+        return "\n".join(out)
