@@ -13,11 +13,27 @@ SAR_SOURCES := rtl/iref_sar.sv rtl/iref_sar_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists sar powerup check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout sar powerup check sar-test unit-test generated-test clean
 
-all: netlists sar
+all: netlists lvs layout sar
 
 netlists: $(NETLISTS)
+
+lvs: build/lvs/iref_core.spice
+
+# Assemble the schematic of the drawn core from its three leaves
+build/lvs/iref_core.spice: build/xschem/lntc4.spice build/xschem/lntc5.spice build/xschem/subtracter.spice spice/iref_core.spice
+	@mkdir -p $(@D)
+	cat $^ > $@
+
+layout: build/layout/iref_core.mag
+
+# Draw the core in Magic
+build/layout/iref_core.mag: layout/iref_core.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		$(abspath $<) < /dev/null > iref_core.log 2>&1 || { tail -20 iref_core.log; exit 1; }
+	@test -s $@ || { echo "no $@ written"; exit 1; }
 
 # Netlist one leaf cell
 # xschem needs ~/.xschem, and runs that start together need the memory undo buffer.

@@ -1,9 +1,9 @@
 * iref loop gain of each self-biased source
 
-* core leaves as in iref_core, each loop opened between PD and PG
-x1 VDD 0 PD4 PG4 NG4 KICK lntc4
-x2 VDD 0 PD5 PG5 NG5 KICK lntc5
-x3 VDD 0 NG4 PD5 IDIFF subtracter
+.include ../spice/iref_core.spice
+
+* core with each loop opened between PD and PG
+x1 VDD 0 IDIFF PD5 PG5 PD4 PG4 iref_core
 
 * the rest of iref_analog, as the core's load
 x4 VDD 0 IDIFF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_EN IOUT RAMP trim_mirror

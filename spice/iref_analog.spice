@@ -2,8 +2,8 @@
 
 .subckt iref_analog VDD VSS CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_EN RAMP_RST VREF IOUT CMP
 
-* reference core
-x1 VDD VSS IDIFF BIAS iref_core
+* reference core, both loops closed here
+x1 VDD VSS IDIFF BIAS BIAS PD4 PD4 iref_core
 
 * trim mirror, IOUT and the ramp copy
 x2 VDD VSS IDIFF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_EN IOUT RAMP trim_mirror
