@@ -7,7 +7,7 @@
 .param period=1u
 .param ramp_end=10u
 .param reset_release=12u
-.param stop_time=100u
+.param stop_time=145u
 
 * supply, 10 us ramp through 0.5 Ohm
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
@@ -35,14 +35,26 @@ icharge 0 twin pwl(0 0 20u 0 20.001u 5u 22.001u 5u 22.002u 0)
 
 .control
 save v(DONE) v(twin) i(vsense) i(vsupply) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
-tran 10n 100u 0 20n
+tran 10n 145u 0 20n
 meas tran twin_start find v(twin) at=19.9u
 meas tran twin_end find v(twin) at=22.5u
 let capacitance = 5e-6 * 2e-6 / (twin_end - twin_start)
 let target = capacitance * 0.6 / 2e-6
 meas tran done_time when v(DONE)=0.9 rise=1
-let window_start = done_time + 5u
-let window_end = done_time + 15u
+
+* settling after DONE: last time outside 0.1% of the value 55 to 60 us later
+let reference_start = done_time + 55u
+let reference_end = done_time + 60u
+meas tran iout_reference avg i(vsense) from=$&reference_start to=$&reference_end
+let outside = (abs(i(vsense) / iout_reference - 1) gt 1e-3) * (time gt done_time) * (time lt reference_start)
+let settle_us = (vecmax(time * outside) - done_time) * 1e6
+if settle_us < 0
+  let settle_us = 0
+end
+
+* average only once settled
+let window_start = done_time + settle_us * 1e-6
+let window_end = window_start + 10u
 meas tran iout_avg avg i(vsense) from=$&window_start to=$&window_end
 meas tran supply_avg avg i(vsupply) from=$&window_start to=$&window_end
 let error_pct = abs(iout_avg / target - 1) * 100
@@ -57,7 +69,7 @@ meas tran bit2 find v(xdut.code2) at=$&window_start
 meas tran bit1 find v(xdut.code1) at=$&window_start
 meas tran bit0 find v(xdut.code0) at=$&window_start
 let code = 32 * (bit5 gt 0.9) + 16 * (bit4 gt 0.9) + 8 * (bit3 gt 0.9) + 4 * (bit2 gt 0.9) + 2 * (bit1 gt 0.9) + (bit0 gt 0.9)
-print error_pct done_cycles idd_ua iout_ua cap_pf code
+print error_pct done_cycles idd_ua iout_ua cap_pf code settle_us
 .endc
 
 .end
