@@ -96,15 +96,17 @@ Second review
      - Covered by
    * - Only the three drawn leaves are extracted, so the NG4, PD5, IDIFF and KICK
        wires between them are never extracted and, once the leaves lose their
-       estimated loads, carry no parasitics at all. A further 5 fF from NG4 to
-       VDD moves the supply-noise figure from 2.8% to 3.5% while the row still
-       reads 2.8%.
+       estimated loads, carry no parasitics at all.
      - major
-     - iref_core is to be drawn as one Magic cell holding the three leaves and
-       the wiring between them, with its own DRC and LVS, and its extracted
-       netlist with coupling capacitance is simulated in tempco, supply and
-       psr.
-     - Not built yet: no block is drawn. The case stands on the pending list.
+     - iref_core is drawn as one Magic cell holding the three leaves and the
+       wiring between them, with its own DRC and LVS, and its extracted
+       netlist with coupling capacitance is simulated by every bench that holds
+       the core. The case first claimed that 5 fF more from NG4 to VDD moves
+       the supply-noise figure by 0.7 point. Measured on the schematics, 15 fF
+       moved it by less than 0.01 point (see the third review).
+     - ``signoff/iref_core.toml`` (DRC, LVS, extraction, row ``core_supply``).
+       Rows ``temperature``, ``supply``, ``supply_noise``, ``loop_*`` and
+       ``start_*`` on the extracted core.
    * - The supply-noise bench ran at code 32, where the output can lie far above
        its calibrated value. The fixed charge term then counts for less than it
        does in the product (0.89% against 1.35% at ff_hot).
