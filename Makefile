@@ -12,8 +12,10 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SAR_SOURCES := rtl/iref_sar.sv rtl/iref_sar_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
+CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 
-.PHONY: all netlists lvs layout sar powerup check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout sar powerup crossings sweeps check sar-test unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -76,6 +78,20 @@ unit-test:
 # Run the power-up calibration at typical
 powerup: all
 	signoff sim signoff/iref.toml powerup --corner tt
+
+# Run each block's shortest bench at the corner crossings
+# The comparator's own bench is run once benches/comparator.sp exists. Mismatch
+# rows are left out (--samples 0), since they belong to the typical corner.
+crossings: netlists lvs sar
+	@mkdir -p build
+	@set -o pipefail; { \
+		echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+		benches="$(CROSSING_BENCHES)"; \
+		if [ -f benches/comparator.sp ]; then benches="$$benches comparator"; \
+		else echo "skipping the comparator bench: benches/comparator.sp does not exist"; fi; \
+		echo "signoff sim records/iref_crossings.toml $$benches --corner $(CROSSINGS) --samples 0 -j 2"; \
+		time signoff sim records/iref_crossings.toml $$benches --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings; \
+	} 2>&1 | tee build/crossings.log
 
 # Run every check
 check: all sar-test unit-test generated-test
