@@ -14,6 +14,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
+LOCKED_CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: all netlists lvs layout sar powerup crossings sweeps check sar-test unit-test generated-test clean
 
@@ -82,16 +83,39 @@ powerup: all
 # Run each block's shortest bench at the corner crossings
 # The comparator's own bench is run once benches/comparator.sp exists. Mismatch
 # rows are left out (--samples 0), since they belong to the typical corner.
+# The output is recorded in records/crossings.txt, missed rows too.
 crossings: netlists lvs sar
-	@mkdir -p build
-	@set -o pipefail; { \
-		echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	@mkdir -p build records
+	@set -o pipefail; status=0; \
+	revision="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	{ \
+		echo "commit $$revision"; \
 		benches="$(CROSSING_BENCHES)"; \
 		if [ -f benches/comparator.sp ]; then benches="$$benches comparator"; \
 		else echo "skipping the comparator bench: benches/comparator.sp does not exist"; fi; \
 		echo "signoff sim records/iref_crossings.toml $$benches --corner $(CROSSINGS) --samples 0 -j 2"; \
 		time signoff sim records/iref_crossings.toml $$benches --corner $(CROSSINGS) --samples 0 -j 2 --out build/crossings; \
-	} 2>&1 | tee build/crossings.log
+	} 2>&1 | tee build/crossings.log || status=$$?; \
+	{ echo "# written by make crossings from the output of signoff sim"; cat build/crossings.log; } > records/crossings.txt; \
+	exit $$status
+
+# Sweep each source alone against temperature at the locked corners
+# The currents are read from the subtracter's own devices, whose names hold
+# only in the schematic. The fits and sweeps are recorded in records/.
+sweeps: netlists lvs sar
+	@mkdir -p build records
+	@set -eo pipefail; \
+	revision="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
+	{ \
+		echo "commit $$revision"; \
+		echo "signoff sim records/iref_sweeps.toml sweeps --corner $(LOCKED_CORNERS) --schematic -j 2"; \
+		time signoff sim records/iref_sweeps.toml sweeps --corner $(LOCKED_CORNERS) --schematic -j 2 --out build/sweeps; \
+		python3 benches/sweeps.py build/sweeps/spec/sweeps build/sweeps/record $(LOCKED_CORNERS); \
+	} 2>&1 | tee build/sweeps.log; \
+	for name in fits sweeps; do \
+		{ echo "# written by make sweeps (benches/sweeps.py) from the schematic, commit $$revision"; \
+		  cat build/sweeps/record/$$name.csv; } > records/source_$$name.csv; \
+	done
 
 # Run every check
 check: all sar-test unit-test generated-test
