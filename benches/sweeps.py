@@ -52,10 +52,11 @@ def at_temperature(temps, values, temp):
 
 
 def fit(temps, values):
-    """{nominal, slope, slope_pct, change_pct, bow, bow_pct} of a least-squares line through the sweep.
+    """{nominal, slope, slope_pct, change_pct, drift_pct, bow, bow_pct} of a least-squares line through the sweep.
 
     slope is per degree, bow is the departure from the line that is largest in
-    magnitude, with its sign (positive above the line). Shares are of the 27 C value.
+    magnitude, with its sign (positive above the line), and drift is the largest
+    change from the 27 C value, as in the temperature row. Shares are of the 27 C value.
     """
     count = len(temps)
     mean_temp, mean_value = sum(temps) / count, sum(values) / count
@@ -72,6 +73,7 @@ def fit(temps, values):
     coldest, hottest = temps.index(min(temps)), temps.index(max(temps))
     return {"nominal": nominal, "slope": slope, "slope_pct": slope / nominal * 100,
             "change_pct": (values[hottest] - values[coldest]) / nominal * 100,
+            "drift_pct": max(abs(value / nominal - 1) for value in values) * 100,
             "bow": bow, "bow_pct": bow / nominal * 100}
 
 
@@ -92,20 +94,22 @@ def figures(result):
                   f"{name}_slope_na_per_c = {found['slope'] * 1e9:.5g}",
                   f"{name}_slope_pct_per_c = {found['slope_pct']:.5g}",
                   f"{name}_change_pct = {found['change_pct']:.5g}",
+                  f"{name}_drift_pct = {found['drift_pct']:.5g}",
                   f"{name}_bow_pct = {found['bow_pct']:.5g}"]
     return lines
 
 
 def table(results):
     """A text table of every corner and source, and the rows for the record."""
-    head = ("corner", "source", "at 27 C (uA)", "slope (nA/C)", "slope (%/C)", "-20 to 85 C (%)", "bow (nA)", "bow (%)")
+    head = ("corner", "source", "at 27 C (uA)", "slope (nA/C)", "slope (%/C)", "-20 to 85 C (%)", "from 27 C (%)",
+            "bow (nA)", "bow (%)")
     rows = []
     for corner, result in results.items():
         for name in SOURCES:
             found = result[name]
             rows.append((corner, LABELS[name], f"{found['nominal'] * 1e6:.4f}", f"{found['slope'] * 1e9:.3f}",
-                         f"{found['slope_pct']:.4f}", f"{found['change_pct']:.2f}", f"{found['bow'] * 1e9:.2f}",
-                         f"{found['bow_pct']:.3f}"))
+                         f"{found['slope_pct']:.4f}", f"{found['change_pct']:.2f}", f"{found['drift_pct']:.2f}",
+                         f"{found['bow'] * 1e9:.2f}", f"{found['bow_pct']:.3f}"))
     widths = [max(len(str(row[column])) for row in [head, *rows]) for column in range(len(head))]
     text = ["  ".join(str(word).ljust(width) for word, width in zip(row, widths)).rstrip() for row in [head, *rows]]
     return "\n".join(text), head, rows

@@ -60,6 +60,15 @@ class SweepsTest(unittest.TestCase):
         self.assertAlmostEqual(downward["bow"], -40e-9, delta=1e-13)
         self.assertAlmostEqual(downward["change_pct"], upward["change_pct"], places=9)
 
+    def test_largest_change_in_both_orders(self):
+        # I1 lies 424 nA above its 27 C value at -21 C and 324 nA below it at 75 C
+        print("checking the largest change from 27 C in both orders")
+        temps, values = self.sweep["temp"], self.sweep["i1"]
+        self.assertAlmostEqual(sweeps.fit(temps, values)["drift_pct"], 424 / 3160 * 100, places=6)
+        self.assertAlmostEqual(sweeps.fit(temps[::-1], values[::-1])["drift_pct"], 424 / 3160 * 100, places=6)
+        turned = [2 * 3.16e-6 - value for value in values]
+        self.assertAlmostEqual(sweeps.fit(temps, turned)["drift_pct"], 424 / 3160 * 100, places=6)
+
     def test_interpolated_nominal(self):
         print("checking the value between two points")
         self.assertAlmostEqual(sweeps.at_temperature([20, 30], [1.0, 2.0], 27), 1.7, places=12)
