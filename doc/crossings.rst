@@ -251,7 +251,9 @@ Every row is met at every crossing, and every block works at each of them.
 
 Three rows are set at the typical corner alone, so the crossings are not held
 to them. The same run prints their figures, which are given here for
-reference. The stretch bar of 2.5% would be exceeded at ss_cold_hv,
+reference. Note that ``signoff sim --corner`` still judges them, so a
+crossing that exceeded calibrated_tt or supply_current would make the target
+exit non-zero. The stretch bar of 2.5% would be exceeded at ss_cold_hv,
 ss_cold_cap_low and sf.
 
 .. list-table:: Rows set at typical, for reference
