@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= sky130A
 export PDK
+PYTHON_EXE ?= python3
 
 CELLS := lntc4 lntc5 subtracter trim_mirror ramp comparator
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -13,7 +14,7 @@ SAR_SOURCES := rtl/iref_sar.sv rtl/iref_sar_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists lvs layout sar powerup check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar powerup check sar-test unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -35,6 +36,13 @@ build/layout/iref_core.mag: layout/iref_core.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 		$(abspath $<) < /dev/null > iref_core.log 2>&1 || { tail -20 iref_core.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; exit 1; }
+
+layout-png: doc/iref_core.png
+
+# Plot the core from the GDS that signoff writes out of the .mag
+doc/iref_core.png: layout/render.py build/layout/iref_core.mag build/lvs/iref_core.spice
+	signoff extract signoff/iref_core.toml iref_core
+	$(PYTHON_EXE) layout/render.py build/extracted/iref_core.gds $@
 
 # Netlist one leaf cell
 # xschem needs ~/.xschem, and runs that start together need the memory undo buffer.

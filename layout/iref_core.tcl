@@ -49,7 +49,7 @@ proc pattern {units letters} {
 # Place one row with its diffusion bottoms at y, left to right
 # An item is a device {kind w l left right gate} or a number, which is extra space.
 proc row {name items} {
-    global y width gap stubs rows
+    global y width gap stubs rows base
     set x 0.0
     set tallest 0.0
     foreach item $items {
@@ -71,6 +71,7 @@ proc row {name items} {
     }
     set width [expr {max($width, $x - $gap)}]
     lappend rows $name
+    set base($name) $y
     puts [format "row %s at y %.2f, %d devices" $name $y [llength [lsearch -all -regexp $items {^\S+ }]]]
     set y [expr {$y + $tallest + 0.6}]
 }
@@ -120,6 +121,21 @@ proc connect {channel rail net x from direction} {
     rect metal1 [expr {$x - 0.13}] [expr {$to - 0.16}] [expr {$x + 0.13}] [expr {$to + 0.16}]
     rect via1 [expr {$x - 0.13}] [expr {$to - 0.13}] [expr {$x + 0.13}] [expr {$to + 0.13}]
     lappend spans($channel,$direction,$net) $x
+}
+
+# Tap the well under a PMOS row on li, through its VDD source stubs
+proc tie_well {name} {
+    global base stubs width
+    set bottom [expr {$base($name) - 1.3}]
+    rect nsubdiff -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.45}]
+    rect nsubdiffcont -0.16 [expr {$bottom + 0.14}] [expr {$width + 0.16}] [expr {$bottom + 0.31}]
+    rect locali -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.8}]
+    foreach stub $stubs($name,down) {
+        lassign $stub net x
+        if {$net eq "VDD"} {
+            rect viali [expr {$x - 0.085}] [expr {$bottom + 0.54}] [expr {$x + 0.085}] [expr {$bottom + 0.71}]
+        }
+    }
 }
 
 # Drop the source and drain stubs of a row into the channel below it
@@ -220,10 +236,14 @@ row n6 [pattern $ng4 DABABABAD]
 drop n6
 
 # lntc4 mirror pair and cascodes, above the well edge
-channel c6 n6 {NG4 VSS} VDD nsubdiff p1 {ps4a ps4b PD4 NG4}
-set well_bottom [expr {$y - 4 * $pitch - 1.7}]
+# NG4 and the tracks of the pair stay below the well, which is tapped under the
+# pair through the VDD source stubs.
+channel c6 n6 {NG4} VSS psubdiff p1 {NG4 PD4 ps4b ps4a VDD}
+set y [expr {$y + 1.5}]
+set well_bottom [expr {$y - 1.6}]
 row p1 [concat [pattern $pair4 DABBAABBAD] 1.0 [pattern $cascode4 DABBAD]]
 drop p1
+tie_well p1
 
 # lntc5 decoupling and start-up inverter PMOS
 channel c7 p1 {PD4 PG4 vbp4} VDD nsubdiff p2 {s5}
