@@ -1,18 +1,10 @@
 # iref_core layout
 
-# Rows are stacked from the bottom. Every device has its gate contact on top.
-# Gate stubs rise in metal1 to a track above the row, and source and drain
-# stubs fall to a track below it. Between two rows a channel holds the gate
-# tracks of the lower row, a tap rail, then the source and drain tracks of the
-# upper row, so stubs from above and below never meet. Nets that leave their
-# channel climb on metal3 at the left or right edge.
-
 set kinds {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
 set pitch 0.7
 set gap 0.6
 set y 0.0
 set width 0.0
-set rows {}
 set rails {}
 array set tracks {}
 array set stubs {}
@@ -47,9 +39,11 @@ proc pattern {units letters} {
 }
 
 # Place one row with its diffusion bottoms at y, left to right
-# An item is a device {kind w l left right gate} or a number, which is extra space.
+# An item is a device {kind w l left right gate} or a number, which is extra
+# space. Every gate is contacted on top only, so the gate stubs rise in metal1
+# and the source and drain stubs fall.
 proc row {name items} {
-    global y width gap stubs rows base
+    global y width gap stubs base
     set x 0.0
     set tallest 0.0
     foreach item $items {
@@ -70,7 +64,6 @@ proc row {name items} {
         set tallest [expr {max($tallest, $w)}]
     }
     set width [expr {max($width, $x - $gap)}]
-    lappend rows $name
     set base($name) $y
     puts [format "row %s at y %.2f, %d devices" $name $y [llength [lsearch -all -regexp $items {^\S+ }]]]
     set y [expr {$y + $tallest + 0.6}]
@@ -78,6 +71,9 @@ proc row {name items} {
 
 # Open a channel: gate tracks of the row below, the tap rail, source and drain
 # tracks of the row above
+# Stubs from above stop above the rail and stubs from below stop under it, so
+# they never cross in metal1. A net that leaves its channel climbs on metal3
+# in a column at the left or right edge.
 proc channel {name below gates rail tap above drains} {
     global y pitch tracks rails stubs
     set y [expr {$y + 0.3}]
@@ -192,6 +188,18 @@ set stack5 {
     B {nl 9.85 10 VSS x5 x5}
     D {nl 9.85 10 VSS VSS VSS}
 }
+
+# Trim lntc5 M3 to 0.835 um, the nearest width on the 5 nm grid to 0.837 um
+# The generator rounds it up to 0.84 um, which sets I2 0.3% high and moves the
+# temperature row by 0.3 point.
+set driver5 [device_cell nl 0.84 20]
+load $driver5
+box -10um -0.575um 10um -0.57um
+erase nmoslvt
+paint poly
+box -10.29um -0.575um 10.29um -0.57um
+erase ndiff
+load iref_core
 
 # Bottom row: lntc5 bias and start-up
 channel c0 "" {} VSS psubdiff n1 {dn5 BIAS vbn5 yb5 vcp5 s5 KICK}
