@@ -30,12 +30,13 @@ build/lvs/iref_core.spice: build/xschem/lntc4.spice build/xschem/lntc5.spice bui
 layout: build/layout/iref_core.mag
 
 # Draw the core in Magic
-# Magic would load a stale cell from the folder, so it starts empty.
+# The folder is emptied first, because Magic would load a stale cell from it.
 build/layout/iref_core.mag: layout/iref_core.tcl
 	@rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 		$(abspath $<) < /dev/null > iref_core.log 2>&1 || { tail -20 iref_core.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; exit 1; }
+	@grep -E '^(row |iref_core:)' $(@D)/iref_core.log
 
 layout-png: doc/iref_core.png
 

@@ -201,7 +201,7 @@ box -10.29um -0.575um 10.29um -0.57um
 erase ndiff
 load iref_core
 
-# Bottom row: lntc5 bias and start-up
+# Place the lntc5 bias and start-up row
 channel c0 "" {} VSS psubdiff n1 {dn5 BIAS vbn5 yb5 vcp5 s5 KICK}
 row n1 {
     {nl 0.84 20 VSS dn5 NG5}
@@ -213,7 +213,7 @@ row n1 {
 }
 drop n1
 
-# lntc4 and subtracter NMOS
+# Place the lntc4 and subtracter NMOS
 channel c1 n1 {NG5 vbn5 yb5 s5 vbn4} VSS psubdiff n2 {dn4 PD4 NG4 KICK yn4 vbn4 sn3 IDIFF yn3 vbn3 vbp3}
 row n2 {
     {nl 8.24 14 VSS dn4 NG4}
@@ -225,14 +225,14 @@ row n2 {
 }
 drop n2
 
-# lntc5 diode stack and lntc4 decoupling
+# Place the lntc5 diode stack and lntc4 decoupling
 channel c2 n2 {NG4 vbn4 KICK yn4 vbn3 yn3} VSS psubdiff n3 {x5 NG5}
 row n3 [concat [pattern $stack5 DABBAD] 1.0 {
     {n 9 10 VSS VSS NG4} {n 9 10 VSS VSS NG4} {n 9 10 VSS VSS NG4}
 }]
 drop n3
 
-# NG array in three rows
+# Place the NG array in three rows
 channel c3 n3 {NG5 x5 NG4} VSS psubdiff n4 {NG4 sn3}
 row n4 [pattern $ng4 DABABABAD]
 drop n4
@@ -243,9 +243,9 @@ channel c5 n5 {NG4} VSS psubdiff n6 {NG4 sn3}
 row n6 [pattern $ng4 DABABABAD]
 drop n6
 
-# lntc4 mirror pair and cascodes, above the well edge
-# NG4 and the tracks of the pair stay below the well, which is tapped under the
-# pair through the VDD source stubs.
+# Place the lntc4 mirror pair and cascodes above the well edge
+# The pair's tracks, NG4 among them, stay out of the well. The well is tapped
+# under the pair through its VDD source stubs instead.
 channel c6 n6 {NG4} VSS psubdiff p1 {NG4 PD4 ps4b ps4a VDD}
 set y [expr {$y + 1.5}]
 set well_bottom [expr {$y - 1.6}]
@@ -253,7 +253,7 @@ row p1 [concat [pattern $pair4 DABBAABBAD] 1.0 [pattern $cascode4 DABBAD]]
 drop p1
 tie_well p1
 
-# lntc5 decoupling and start-up inverter PMOS
+# Place the lntc5 decoupling and start-up PMOS
 channel c7 p1 {PD4 PG4 vbp4} VDD nsubdiff p2 {s5}
 row p2 {
     {p 10 13 VDD VDD BIAS} {p 10 13 VDD VDD BIAS} {p 10 13 VDD VDD BIAS} {p 10 13 VDD VDD BIAS}
@@ -261,7 +261,7 @@ row p2 {
 }
 drop p2
 
-# lntc5 cascodes and the small PMOS
+# Place the lntc5 cascodes and the small PMOS
 channel c8 p2 {BIAS NG5} VDD nsubdiff p3 {ps5a BIAS ps5b NG5 sp3 IDIFF vbp4 vbn4 vcp5 vbp3}
 row p3 [concat [pattern $cascode5 DABBAD] {
     {pl 8.8 2 sp3 IDIFF vbp3}
@@ -270,7 +270,7 @@ row p3 [concat [pattern $cascode5 DABBAD] {
 }]
 drop p3
 
-# PMOS unit array in five rows
+# Place the PMOS unit array in five rows
 channel c9 p3 {vcp5 vbp3 vbp4} VDD nsubdiff p4 {ps5a ps5b sp3 KICK}
 row p4 [pattern $units5 DKCBACBAD]
 drop p4
@@ -288,7 +288,7 @@ row p8 [pattern $units5 DABCABCKD]
 drop p8
 channel c14 p8 {BIAS PG5} VDD nsubdiff "" {}
 
-# Edge columns on metal3, left and right
+# Assign the metal3 columns at each edge
 set left {VSS VDD BIAS PG5 PD4 PG4 KICK NG5 vbn5 s5 vcp5 yb5}
 set right {IDIFF NG4 sn3 vbn4 yn4 x5 vbp4 vbn3 yn3 vbp3 ps5a ps5b sp3}
 set column {}
@@ -299,7 +299,7 @@ foreach net $right index [lsearch -all $right *] {
     dict set column $net [expr {$width + 2.0 + $index}]
 }
 
-# Tap rails, each tied to its column
+# Draw the tap rails, each tied to its column
 foreach rail $rails {
     lassign $rail channel net tap bottom
     rect $tap -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.45}]
@@ -311,7 +311,7 @@ foreach rail $rails {
     lappend spans($channel,rail,$net) $x
 }
 
-# Tracks on metal2, joined to their columns
+# Draw the metal2 tracks and join them to their columns
 foreach key [array names spans] {
     set net [lindex [split $key ,] 2]
     if {![dict exists $column $net] && [llength [array names spans *,$net]] > 1} {
@@ -342,10 +342,10 @@ foreach net [array names climbs] {
         [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.6}]
 }
 
-# One n-well over the PMOS rows
+# Cover the PMOS rows with one n-well
 rect nwell -1.0 $well_bottom [expr {$width + 1.0}] [expr {$y + 1.0}]
 
-# Ports and probed nets
+# Label the ports and the probed nets
 foreach net {VDD VSS IDIFF BIAS PG5 PD4 PG4 NG4 NG5 KICK} {
     set x [dict get $column $net]
     set top [tcl::mathfunc::max {*}$climbs($net)]
@@ -356,6 +356,7 @@ foreach net {VDD VSS IDIFF BIAS PG5 PD4 PG4 NG4 NG5 KICK} {
     }
 }
 
+# Save the core and its device cells
 select top cell
 lassign [box values] x1 y1 x2 y2
 puts [format "iref_core: %.2f x %.2f um" [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
