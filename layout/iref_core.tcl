@@ -1,7 +1,7 @@
 # iref_core layout
 
 set kinds {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_pr__pfet_01v8 pl sky130_fd_pr__pfet_01v8_lvt}
-set pitch 0.7
+set pitch 0.6
 set gap 0.6
 set y 0.0
 set width 0.0
@@ -201,9 +201,15 @@ box -10.29um -0.575um 10.29um -0.57um
 erase ndiff
 load iref_core
 
-# Place the lntc5 bias and start-up row
-channel c0 "" {} VSS psubdiff n1 {dn5 BIAS vbn5 yb5 vcp5 s5 KICK}
+# Place the small NMOS of all three leaves in one row
+channel c0 "" {} VSS psubdiff n1 {dn4 PD4 NG4 KICK yn4 vbn4 sn3 IDIFF yn3 vbn3 vbp3 dn5 BIAS vbn5 yb5 vcp5 s5}
 row n1 {
+    {nl 8.24 14 VSS dn4 NG4}
+    {nl 4 2 dn4 PD4 vbn4} {nl 4 2 dn4 PD4 vbn4}
+    {nl 0.42 1 NG4 KICK KICK}
+    {nl 0.8 2 yn4 vbn4 vbn4} {nl 2.5 4 VSS yn4 yn4}
+    {nl 8 2 sn3 IDIFF vbn3}
+    {nl 1 4 yn3 vbn3 vbn3} {nl 2.5 4 VSS yn3 yn3} {nl 2.5 4 VSS vbp3 yn3}
     {nl 0.84 20 VSS dn5 NG5}
     {nl 4 2 dn5 BIAS vbn5} {nl 4 2 dn5 BIAS vbn5}
     {nl 0.5 4 yb5 vbn5 vbn5} {nl 0.5 4 VSS yb5 yb5} {nl 0.5 4 VSS vcp5 yb5}
@@ -213,90 +219,73 @@ row n1 {
 }
 drop n1
 
-# Place the lntc4 and subtracter NMOS
-channel c1 n1 {NG5 vbn5 yb5 s5 vbn4} VSS psubdiff n2 {dn4 PD4 NG4 KICK yn4 vbn4 sn3 IDIFF yn3 vbn3 vbp3}
-row n2 {
-    {nl 8.24 14 VSS dn4 NG4}
-    {nl 4 2 dn4 PD4 vbn4} {nl 4 2 dn4 PD4 vbn4}
-    {nl 0.42 1 NG4 KICK KICK}
-    {nl 0.8 2 yn4 vbn4 vbn4} {nl 2.5 4 VSS yn4 yn4}
-    {nl 8 2 sn3 IDIFF vbn3}
-    {nl 1 4 yn3 vbn3 vbn3} {nl 2.5 4 VSS yn3 yn3} {nl 2.5 4 VSS vbp3 yn3}
-}
-drop n2
-
 # Place the lntc5 diode stack and lntc4 decoupling
-channel c2 n2 {NG4 vbn4 KICK yn4 vbn3 yn3} VSS psubdiff n3 {x5 NG5}
-row n3 [concat [pattern $stack5 DABBAD] 1.0 {
+channel c1 n1 {NG4 vbn4 KICK yn4 vbn3 yn3 NG5 vbn5 yb5 s5} VSS psubdiff n2 {x5 NG5}
+row n2 [concat [pattern $stack5 DABBAD] 1.0 {
     {n 9 10 VSS VSS NG4} {n 9 10 VSS VSS NG4} {n 9 10 VSS VSS NG4}
 }]
-drop n3
+drop n2
 
 # Place the NG array in three rows
-channel c3 n3 {NG5 x5 NG4} VSS psubdiff n4 {NG4 sn3}
-row n4 [pattern $ng4 DABABABAD]
+channel c2 n2 {NG5 x5 NG4} VSS psubdiff n3 {NG4 sn3}
+row n3 [pattern $ng4 DABABABAD]
+drop n3
+channel c3 n3 {NG4} VSS psubdiff n4 {NG4 sn3 vbp4}
+row n4 [pattern $ng4 DBABCBABD]
 drop n4
-channel c4 n4 {NG4} VSS psubdiff n5 {NG4 sn3 vbp4}
-row n5 [pattern $ng4 DBABCBABD]
+channel c4 n4 {NG4} VSS psubdiff n5 {NG4 sn3}
+row n5 [pattern $ng4 DABABABAD]
 drop n5
-channel c5 n5 {NG4} VSS psubdiff n6 {NG4 sn3}
-row n6 [pattern $ng4 DABABABAD]
-drop n6
 
 # Place the lntc4 mirror pair and cascodes above the well edge
 # The pair's tracks, NG4 among them, stay out of the well. The well is tapped
 # under the pair through its VDD source stubs instead.
-channel c6 n6 {NG4} VSS psubdiff p1 {NG4 PD4 ps4b ps4a VDD}
+channel c5 n5 {NG4} VSS psubdiff p1 {NG4 PD4 ps4b ps4a VDD}
 set y [expr {$y + 1.5}]
 set well_bottom [expr {$y - 1.6}]
 row p1 [concat [pattern $pair4 DABBAABBAD] 1.0 [pattern $cascode4 DABBAD]]
 drop p1
 tie_well p1
 
-# Place the lntc5 decoupling and start-up PMOS
-channel c7 p1 {PD4 PG4 vbp4} VDD nsubdiff p2 {s5}
+# Place the lntc5 decoupling and the small PMOS
+channel c6 p1 {PD4 PG4 vbp4} VDD nsubdiff p2 {s5 sp3 IDIFF vbp4 vbn4 vcp5 vbp3}
 row p2 {
     {p 10 13 VDD VDD BIAS} {p 10 13 VDD VDD BIAS} {p 10 13 VDD VDD BIAS} {p 10 13 VDD VDD BIAS}
     {p 0.42 8 VDD s5 NG5}
-}
-drop p2
-
-# Place the lntc5 cascodes and the small PMOS
-channel c8 p2 {BIAS NG5} VDD nsubdiff p3 {ps5a BIAS ps5b NG5 sp3 IDIFF vbp4 vbn4 vcp5 vbp3}
-row p3 [concat [pattern $cascode5 DABBAD] {
+    1.0
     {pl 8.8 2 sp3 IDIFF vbp3}
     {pl 0.42 3.8 VDD vbp4 vbp4} {pl 0.42 3.8 VDD vbn4 vbp4}
     {pl 0.42 6.5 VDD vcp5 vcp5} {pl 0.42 6.5 VDD vbp3 vbp3}
-}]
-drop p3
+}
+drop p2
 
-# Place the PMOS unit array in five rows
-channel c9 p3 {vcp5 vbp3 vbp4} VDD nsubdiff p4 {ps5a ps5b sp3 KICK}
-row p4 [pattern $units5 DKCBACBAD]
+# Place the PMOS unit array in five rows, with the lntc5 cascodes beside the first
+channel c7 p2 {BIAS NG5 vbp3 vbp4 vcp5} VDD nsubdiff p3 {ps5a ps5b sp3 KICK BIAS NG5}
+row p3 [concat [pattern $units5 DKCBACBAD] 1.0 [pattern $cascode5 DABBAD]]
+drop p3
+channel c8 p3 {BIAS PG5 vcp5} VDD nsubdiff p4 {ps5a ps5b sp3 vbn3}
+row p4 [pattern $units5 DCABFCABD]
 drop p4
-channel c10 p4 {BIAS PG5} VDD nsubdiff p5 {ps5a ps5b sp3 vbn3}
-row p5 [pattern $units5 DCABFCABD]
+channel c9 p4 {BIAS PG5} VDD nsubdiff p5 {ps5a ps5b sp3}
+row p5 [pattern $units5 DABCCCBAD]
 drop p5
-channel c11 p5 {BIAS PG5} VDD nsubdiff p6 {ps5a ps5b sp3}
-row p6 [pattern $units5 DABCCCBAD]
+channel c10 p5 {BIAS PG5} VDD nsubdiff p6 {ps5a ps5b sp3 vbn5}
+row p6 [pattern $units5 DBACEBACD]
 drop p6
-channel c12 p6 {BIAS PG5} VDD nsubdiff p7 {ps5a ps5b sp3 vbn5}
-row p7 [pattern $units5 DBACEBACD]
+channel c11 p6 {BIAS PG5} VDD nsubdiff p7 {ps5a ps5b sp3 KICK}
+row p7 [pattern $units5 DABCABCKD]
 drop p7
-channel c13 p7 {BIAS PG5} VDD nsubdiff p8 {ps5a ps5b sp3 KICK}
-row p8 [pattern $units5 DABCABCKD]
-drop p8
-channel c14 p8 {BIAS PG5} VDD nsubdiff "" {}
+channel c12 p7 {BIAS PG5} VDD nsubdiff "" {}
 
 # Assign the metal3 columns at each edge
 set left {VSS VDD BIAS PG5 PD4 PG4 KICK NG5 vbn5 s5 vcp5 yb5}
 set right {IDIFF NG4 sn3 vbn4 yn4 x5 vbp4 vbn3 yn3 vbp3 ps5a ps5b sp3}
 set column {}
 foreach net $left index [lsearch -all $left *] {
-    dict set column $net [expr {-2.0 - $index}]
+    dict set column $net [expr {-2.0 - 0.8 * $index}]
 }
 foreach net $right index [lsearch -all $right *] {
-    dict set column $net [expr {$width + 2.0 + $index}]
+    dict set column $net [expr {$width + 2.0 + 0.8 * $index}]
 }
 
 # Draw the tap rails, each tied to its column
