@@ -52,6 +52,9 @@ proc row {name items} {
             continue
         }
         lassign $item kind w l left right gate
+        # The generator's origin lies 0.155 um (NMOS) or 0.18 um (PMOS) above
+        # the middle of the diffusion, and it moves the box, so the cell is
+        # made before the box is set.
         set offset [expr {[string index $kind 0] eq "p" ? 0.18 : 0.155}]
         set centre [expr {$x + 0.29 + $l / 2.0}]
         set cell [device_cell $kind $w $l]
