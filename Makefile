@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 PDK ?= sky130A
 export PDK
+PYTHON_EXE ?= python3
 
 CELLS := lntc4 lntc5 subtracter trim_mirror ramp comparator
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
@@ -16,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout sar powerup crossings sweeps check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps check sar-test unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -32,11 +33,20 @@ build/lvs/iref_core.spice: build/xschem/lntc4.spice build/xschem/lntc5.spice bui
 layout: build/layout/iref_core.mag
 
 # Draw the core in Magic
+# The folder is emptied first, because Magic would load a stale cell from it.
 build/layout/iref_core.mag: layout/iref_core.tcl
-	@mkdir -p $(@D)
+	@rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
 		$(abspath $<) < /dev/null > iref_core.log 2>&1 || { tail -20 iref_core.log; exit 1; }
 	@test -s $@ || { echo "no $@ written"; exit 1; }
+	@grep -E '^(row |iref_core:)' $(@D)/iref_core.log
+
+layout-png: doc/iref_core.png
+
+# Plot the core from the GDS that signoff writes out of the .mag
+doc/iref_core.png: layout/render.py build/layout/iref_core.mag build/lvs/iref_core.spice
+	signoff extract signoff/iref_core.toml iref_core
+	$(PYTHON_EXE) layout/render.py build/extracted/iref_core.gds $@
 
 # Netlist one leaf cell
 # xschem needs ~/.xschem, and runs that start together need the memory undo buffer.

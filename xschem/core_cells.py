@@ -20,7 +20,7 @@ P = {
     "dec4_w": 9, "dec4_l": 10, "dec4_n": 3,
     # lntc5
     "top5_w": 19.7, "top5_l": 10, "bot5_w": 19.7, "bot5_l": 10,
-    "drv5_w": 0.837, "drv5_l": 20, "drv5_n": 1,
+    "drv5_w": 0.835, "drv5_l": 20, "drv5_n": 1,
     "casn5_w": 8, "casn5_l": 2,
     "pm5_w": 4, "pm5_l": 8, "pm5_n": 10,
     "casp5_w": 8, "casp5_l": 2,
