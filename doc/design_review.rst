@@ -117,6 +117,73 @@ Second review
      - Row ``supply_noise`` at every corner, with the code printed as
        ``psr_code``.
 
+Third review
+------------
+
+The plan's revision for the drawn core, the calibration under mismatch, the
+model and the logic was read against the landed schematics. Each case below
+was run as a short ngspice or Icarus case on those netlists, or measured in a
+30-sample run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The comparator's random offset was 9.4 mV sigma, and each millivolt is
+       0.17% of the output. In 30 mismatch samples of the whole power-up at tt
+       the worst calibration error was 5.46%, against 0.88% at the nominal
+       point.
+     - major
+     - COMPARATOR_FIX
+     - Row ``comparator_offset`` (sigma of 30 samples at tt, at most 4 mV).
+       Row ``calibrated_mismatch`` (power-up in 30 samples at tt, each within
+       6%).
+   * - A 22 times wider input pair reaches 2 mV but adds its gate capacitance
+       to the ramp. At ff_hot the crossing moved by 6%, and calibration ended
+       at +7.0%.
+     - blocker
+     - The offset is not bought with the input pair's area. A row bounds the
+       comparator's effect on the ramp's crossing time.
+     - Row ``comparator_crossing`` (at most 0.5% at every corner). Rows
+       ``calibrated`` and ``calibrated_mismatch``.
+   * - The comparator's tail hung on BIAS, the line that also sets N x I2. With
+       a 170-unit tail, IOUT read about 1% high for 15 us after CAL_EN fell.
+     - major
+     - The tail is fed by a local mirror from two BIAS units, so the load on
+       BIAS does not follow the comparator's current. powerup averages IOUT
+       only once it has settled.
+     - Row ``settle_us`` (at most 10 us at every corner).
+   * - A planted fault that changes N in the core's generator alone never
+       reaches the simulated netlist once the core is drawn, so only LVS
+       fails.
+     - major
+     - A circuit fault in the drawn core patches the layout script and the
+       schematic together. A fault may instead sit in a block that stays
+       schematic.
+     - ``fault_circuit`` sits in the ramp, a schematic block, and is caught by
+       ``ramp_pedestal`` at every corner. The model fault is not built yet
+       (``fault_circuit_model`` on the pending list).
+   * - The supply-noise budget's gate-line terms were about 100 times too
+       large. 15 fF more from NG4 to VDD moved the half-period shift by less
+       than 0.01 point, because the trim mirror's loaded IDIFF line filters the
+       core at 20 MHz. A lost shield therefore fails no row.
+     - minor
+     - The layout fault is chosen among slips that DRC, LVS or a row can see.
+     - ``fault_layout`` (an I1 copy unit drawn with its drain on NG4), caught
+       by LVS. Row ``supply_noise`` on the extracted core.
+   * - A logic testbench that demands the code nearest C x 0.6 V / 2 us rejects
+       a correct SAR. With 25 ns of delay and +6 mV of offset the threshold is
+       1.0228 times the target, and a correct search ends two steps away.
+     - minor
+     - The testbench is to predict the code from its own ramp and comparator
+       models and require exactly that code.
+     - Not built yet: the logic testbench around the model is on the pending
+       list (``model_testbench``).
+
 Departures from the plan
 ------------------------
 

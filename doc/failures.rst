@@ -173,3 +173,46 @@ Headroom read the comparator's enable switch as a stack
   source well below VDD, so its overdrive looked like a stack device's.
   Fix: switches meant to sit in triode are named MSW, and the headroom
   reader leaves them out.
+
+Drawn core
+----------
+
+Layout drawn over a stale cell
+  Symptom: a substrate tap rail appeared inside the n-well, with tap and well
+  DRC errors.
+  Cause: Magic loaded the iref_core.mag left in build/layout and drew on top
+  of it.
+  Fix: ``make layout`` empties build/layout first.
+
+Devices missing from the layout
+  Symptom: LVS found 24 devices short, in every device type.
+  Cause: the kit's generator was called after the box was set, and it moves
+  the box, so the first instance of each size was never placed.
+  Fix: each device cell is made before the box is set.
+
+Gate stubs shorted to drain tracks
+  Symptom: metal1 spacing errors, and LVS shorted VDD to BIAS.
+  Cause: a net with both a gate track and a drain track in one channel used
+  one key, so gate stubs ran up into the drain tracks.
+  Fix: separate keys for gate, drain and rail tracks.
+
+Via enclosure on every stub
+  Symptom: about 1,950 via.5a errors.
+  Cause: the 0.23 um metal1 stub ended at the edge of the 0.26 um via.
+  Fix: a metal1 patch around every stub via.
+
+Pair diffusion too far from a well tap
+  Symptom: latch-up rule LU.3 failed at the bottom of the 16 um pair fingers.
+  Cause: the channel under the pair held the substrate tap, so the nearest
+  n-tap was more than 15 um away.
+  Fix: a local-interconnect n-tap under the pair, tied through the VDD source
+  stubs. This also keeps NG4 outside the well.
+
+Temperature row moved by the drawn widths
+  Symptom: the extracted core read 1.56% at tt against 2.01% on the
+  schematic.
+  Cause: the lntc5 driver's 0.837 um is off the 5 nm grid and the generator
+  drew 0.84 um (0.30 point), and the two-finger diode stack added 0.12 point.
+  Fix: the driver is 0.835 um in both the schematic and the layout, which
+  puts the extracted figure within 0.04 point of the schematic.
+
