@@ -64,7 +64,7 @@ run takes about 46 seconds on two cores.
 Results
 -------
 
-The figures come from ``make sweeps`` on commit c8bf225, which ran::
+The figures come from ``make sweeps`` on commit 8e0b200, which ran::
 
     signoff sim records/iref_sweeps.toml sweeps --corner tt,ss_cold,ff_hot --schematic -j 2
 
@@ -85,103 +85,100 @@ core carry no estimated wire loads, which has no effect on these DC figures.
      - Bow
    * - tt
      - I1
-     - 3.206 uA
+     - 3.205 uA
      - -18.39 nA/C
      - -0.574 %/C
      - -62.5%
-     - 36.5%
+     - 36.50%
      - 215.5 nA
      - 6.72%
    * - tt
      - N x I2
-     - 1.803 uA
-     - -18.10 nA/C
-     - -1.004 %/C
-     - -108.1%
-     - 63.5%
-     - 203.3 nA
+     - 1.796 uA
+     - -18.04 nA/C
+     - -1.005 %/C
+     - -108.2%
+     - 63.57%
+     - 202.6 nA
      - 11.28%
    * - tt
      - Id
-     - 1.403 uA
-     - -0.28 nA/C
-     - -0.020 %/C
-     - -3.8%
-     - 2.10%
-     - 12.2 nA
-     - 0.87%
+     - 1.410 uA
+     - -0.35 nA/C
+     - -0.025 %/C
+     - -4.3%
+     - 2.29%
+     - 12.9 nA
+     - 0.91%
    * - ss_cold
      - I1
-     - 3.084 uA
+     - 3.083 uA
      - -17.94 nA/C
      - -0.582 %/C
      - -63.4%
-     - 37.0%
+     - 36.97%
      - 209.1 nA
      - 6.78%
    * - ss_cold
      - N x I2
-     - 1.789 uA
-     - -17.47 nA/C
+     - 1.781 uA
+     - -17.41 nA/C
      - -0.977 %/C
      - -105.1%
-     - 61.6%
-     - 193.3 nA
-     - 10.80%
+     - 61.61%
+     - 192.6 nA
+     - 10.81%
    * - ss_cold
      - Id
-     - 1.295 uA
-     - -0.47 nA/C
-     - -0.036 %/C
-     - -5.8%
-     - 2.96%
-     - 15.9 nA
-     - 1.23%
+     - 1.302 uA
+     - -0.53 nA/C
+     - -0.041 %/C
+     - -6.3%
+     - 3.26%
+     - 16.6 nA
+     - 1.27%
    * - ff_hot
      - I1
      - 3.329 uA
      - -18.78 nA/C
      - -0.564 %/C
      - -61.4%
-     - 36.0%
+     - 35.98%
      - 221.8 nA
      - 6.66%
    * - ff_hot
      - N x I2
-     - 1.802 uA
-     - -18.61 nA/C
+     - 1.795 uA
+     - -18.54 nA/C
      - -1.033 %/C
-     - -111.2%
-     - 65.7%
-     - 212.8 nA
-     - 11.81%
+     - -111.3%
+     - 65.69%
+     - 212.1 nA
+     - 11.82%
    * - ff_hot
      - Id
-     - 1.527 uA
-     - -0.17 nA/C
-     - -0.011 %/C
-     - -2.6%
-     - 1.67%
-     - -13.2 nA
-     - -0.86%
+     - 1.534 uA
+     - -0.24 nA/C
+     - -0.015 %/C
+     - -3.1%
+     - 1.85%
+     - -12.6 nA
+     - -0.82%
 
 Reading the table
 -----------------
 
 I1 and N x I2 each fall by about 18 nA/C, so each changes by roughly 2 uA
-over the range, more than Id itself. Their slopes agree within 1.6% at tt,
-which leaves Id with -0.28 nA/C. The match is poorest at ss_cold (-17.94
-against -17.47 nA/C), and Id there has its steepest slope and its largest
-change from 27 C (2.96%). That is the corner with the largest temperature
-figure at the output. The slopes at tt would cancel with N = 1.117.
+over the range, more than Id itself. Their slopes agree within 2% at tt,
+which leaves Id with -0.35 nA/C. The match is poorest at ss_cold (-17.94
+against -17.41 nA/C), and Id there has its steepest slope and its largest
+change from 27 C (3.26%). That is the corner with the largest temperature
+figure at the output. The slopes at tt would cancel with N = 1.121.
 
-Both sources are convex, and their largest departure from the line lies at
--20 C. The bows of about 200 nA cancel to 12 nA at tt and 16 nA at ss_cold,
-still at -20 C. At ff_hot the departures at -20 C cancel to 9 nA, and
-the largest departure of Id is -13.2 nA at 85 C, below the line.
+Both sources are convex, and their bows of about 200 nA cancel to 13 nA at
+tt and 17 nA at ss_cold. At ff_hot the largest departure of Id is -12.6 nA,
+below the line.
 
-The largest change of Id from its 27 C value (2.10%, 2.96% and 1.67%) lies a
-little above the output's at code 32 from the tempco bench at the same corners
-(2.01%, 2.92% and 1.54%), which came from
-``signoff sim signoff/iref.toml tempco --corner tt,ss_cold,ff_hot --samples 0 -j 2``
-on commit 749c8b4, on the schematic.
+The largest change of Id from its 27 C value (2.29%, 3.26% and 1.85%) lies a
+little above the output's at code 32, which the ``temperature`` row of the
+README gives for the same corners.
