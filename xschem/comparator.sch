@@ -90,7 +90,7 @@ C {lab_pin.sym} 1460 -340 0 0 {name=l53 lab=VDD}
 C {lab_pin.sym} 1420 -310 0 0 {name=l54 lab=EN}
 C {lab_pin.sym} 1460 -280 0 0 {name=l55 lab=PB}
 C {lab_pin.sym} 1460 -310 0 0 {name=l56 lab=VDD}
-T {tail: 24 units of the PB diode, 8 uA at tt. The current sets the delay at ff_hot, where BIAS is lowest} -20 -30 0 0 0.2 0.2 {}
+T {tail: 36 units of the PB diode, 12 uA at tt. The current sets the delay at ff_hot, where BIAS is lowest} -20 -30 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=MT1 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} -20 60 0 0 {name=l58 lab=PB}
@@ -211,179 +211,250 @@ C {lab_pin.sym} 3700 30 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 3660 60 0 0 {name=l150 lab=PB}
 C {lab_pin.sym} 3700 90 0 0 {name=l151 lab=TAIL}
 C {lab_pin.sym} 3700 60 0 0 {name=l152 lab=VDD}
-T {holds TAIL low while disabled, so the pair is off} 3820 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3840 60 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3860 30 0 0 {name=l153 lab=TAIL}
-C {lab_pin.sym} 3820 60 0 0 {name=l154 lab=ENB}
-C {lab_pin.sym} 3860 90 0 0 {name=l155 lab=VSS}
-C {lab_pin.sym} 3860 60 0 0 {name=l156 lab=VSS}
-T {A larger pair loads the ramp more while it sits in triode at the start of the ramp (0.44% at ff_hot)} -20 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 60 0 0 {name=MT25 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3860 30 0 0 {name=l153 lab=VDD}
+C {lab_pin.sym} 3820 60 0 0 {name=l154 lab=PB}
+C {lab_pin.sym} 3860 90 0 0 {name=l155 lab=TAIL}
+C {lab_pin.sym} 3860 60 0 0 {name=l156 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 60 0 0 {name=MT26 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4020 30 0 0 {name=l157 lab=VDD}
+C {lab_pin.sym} 3980 60 0 0 {name=l158 lab=PB}
+C {lab_pin.sym} 4020 90 0 0 {name=l159 lab=TAIL}
+C {lab_pin.sym} 4020 60 0 0 {name=l160 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 60 0 0 {name=MT27 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4180 30 0 0 {name=l161 lab=VDD}
+C {lab_pin.sym} 4140 60 0 0 {name=l162 lab=PB}
+C {lab_pin.sym} 4180 90 0 0 {name=l163 lab=TAIL}
+C {lab_pin.sym} 4180 60 0 0 {name=l164 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 60 0 0 {name=MT28 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4340 30 0 0 {name=l165 lab=VDD}
+C {lab_pin.sym} 4300 60 0 0 {name=l166 lab=PB}
+C {lab_pin.sym} 4340 90 0 0 {name=l167 lab=TAIL}
+C {lab_pin.sym} 4340 60 0 0 {name=l168 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 60 0 0 {name=MT29 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4500 30 0 0 {name=l169 lab=VDD}
+C {lab_pin.sym} 4460 60 0 0 {name=l170 lab=PB}
+C {lab_pin.sym} 4500 90 0 0 {name=l171 lab=TAIL}
+C {lab_pin.sym} 4500 60 0 0 {name=l172 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4640 60 0 0 {name=MT30 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4660 30 0 0 {name=l173 lab=VDD}
+C {lab_pin.sym} 4620 60 0 0 {name=l174 lab=PB}
+C {lab_pin.sym} 4660 90 0 0 {name=l175 lab=TAIL}
+C {lab_pin.sym} 4660 60 0 0 {name=l176 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 60 0 0 {name=MT31 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4820 30 0 0 {name=l177 lab=VDD}
+C {lab_pin.sym} 4780 60 0 0 {name=l178 lab=PB}
+C {lab_pin.sym} 4820 90 0 0 {name=l179 lab=TAIL}
+C {lab_pin.sym} 4820 60 0 0 {name=l180 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 60 0 0 {name=MT32 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4980 30 0 0 {name=l181 lab=VDD}
+C {lab_pin.sym} 4940 60 0 0 {name=l182 lab=PB}
+C {lab_pin.sym} 4980 90 0 0 {name=l183 lab=TAIL}
+C {lab_pin.sym} 4980 60 0 0 {name=l184 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 60 0 0 {name=MT33 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5140 30 0 0 {name=l185 lab=VDD}
+C {lab_pin.sym} 5100 60 0 0 {name=l186 lab=PB}
+C {lab_pin.sym} 5140 90 0 0 {name=l187 lab=TAIL}
+C {lab_pin.sym} 5140 60 0 0 {name=l188 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 60 0 0 {name=MT34 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5300 30 0 0 {name=l189 lab=VDD}
+C {lab_pin.sym} 5260 60 0 0 {name=l190 lab=PB}
+C {lab_pin.sym} 5300 90 0 0 {name=l191 lab=TAIL}
+C {lab_pin.sym} 5300 60 0 0 {name=l192 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 60 0 0 {name=MT35 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5460 30 0 0 {name=l193 lab=VDD}
+C {lab_pin.sym} 5420 60 0 0 {name=l194 lab=PB}
+C {lab_pin.sym} 5460 90 0 0 {name=l195 lab=TAIL}
+C {lab_pin.sym} 5460 60 0 0 {name=l196 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 60 0 0 {name=MT36 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 5620 30 0 0 {name=l197 lab=VDD}
+C {lab_pin.sym} 5580 60 0 0 {name=l198 lab=PB}
+C {lab_pin.sym} 5620 90 0 0 {name=l199 lab=TAIL}
+C {lab_pin.sym} 5620 60 0 0 {name=l200 lab=VDD}
+T {holds TAIL low while disabled, so the pair is off} 5740 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5760 60 0 0 {name=MD2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5780 30 0 0 {name=l201 lab=TAIL}
+C {lab_pin.sym} 5740 60 0 0 {name=l202 lab=ENB}
+C {lab_pin.sym} 5780 90 0 0 {name=l203 lab=VSS}
+C {lab_pin.sym} 5780 60 0 0 {name=l204 lab=VSS}
+T {A larger pair loads the ramp more while it sits in triode at the start of the ramp} -20 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 350 0 0 {name=MP1 L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 320 0 0 {name=l157 lab=TAIL}
-C {lab_pin.sym} -20 350 0 0 {name=l158 lab=INP}
-C {lab_pin.sym} 20 380 0 0 {name=l159 lab=DA}
-C {lab_pin.sym} 20 350 0 0 {name=l160 lab=TAIL}
+C {lab_pin.sym} 20 320 0 0 {name=l205 lab=TAIL}
+C {lab_pin.sym} -20 350 0 0 {name=l206 lab=INP}
+C {lab_pin.sym} 20 380 0 0 {name=l207 lab=DA}
+C {lab_pin.sym} 20 350 0 0 {name=l208 lab=TAIL}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 350 0 0 {name=MP2 L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 320 0 0 {name=l161 lab=TAIL}
-C {lab_pin.sym} 140 350 0 0 {name=l162 lab=INN}
-C {lab_pin.sym} 180 380 0 0 {name=l163 lab=DB}
-C {lab_pin.sym} 180 350 0 0 {name=l164 lab=TAIL}
-T {diode loads: lvt W/L 4, so that DA stays near 0.5 V with the whole tail current and the ramp-side device leaves triode early in the ramp} -20 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 620 0 0 {name=MLA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 590 0 0 {name=l165 lab=DA}
-C {lab_pin.sym} -20 620 0 0 {name=l166 lab=DA}
-C {lab_pin.sym} 20 650 0 0 {name=l167 lab=VSS}
-C {lab_pin.sym} 20 620 0 0 {name=l168 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 620 0 0 {name=MLA2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 590 0 0 {name=l169 lab=DA}
-C {lab_pin.sym} 140 620 0 0 {name=l170 lab=DA}
-C {lab_pin.sym} 180 650 0 0 {name=l171 lab=VSS}
-C {lab_pin.sym} 180 620 0 0 {name=l172 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 620 0 0 {name=MLB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 590 0 0 {name=l173 lab=DB}
-C {lab_pin.sym} 300 620 0 0 {name=l174 lab=DB}
-C {lab_pin.sym} 340 650 0 0 {name=l175 lab=VSS}
-C {lab_pin.sym} 340 620 0 0 {name=l176 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 620 0 0 {name=MLB2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 590 0 0 {name=l177 lab=DB}
-C {lab_pin.sym} 460 620 0 0 {name=l178 lab=DB}
-C {lab_pin.sym} 500 650 0 0 {name=l179 lab=VSS}
-C {lab_pin.sym} 500 620 0 0 {name=l180 lab=VSS}
+C {lab_pin.sym} 180 320 0 0 {name=l209 lab=TAIL}
+C {lab_pin.sym} 140 350 0 0 {name=l210 lab=INN}
+C {lab_pin.sym} 180 380 0 0 {name=l211 lab=DB}
+C {lab_pin.sym} 180 350 0 0 {name=l212 lab=TAIL}
+T {diode loads: lvt W/L 4 at 9 um2, so that DA stays near 0.5 V with the whole tail current and the ramp-side device leaves triode early in the ramp} -20 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 620 0 0 {name=MLA1 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 590 0 0 {name=l213 lab=DA}
+C {lab_pin.sym} -20 620 0 0 {name=l214 lab=DA}
+C {lab_pin.sym} 20 650 0 0 {name=l215 lab=VSS}
+C {lab_pin.sym} 20 620 0 0 {name=l216 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 620 0 0 {name=MLA2 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 590 0 0 {name=l217 lab=DA}
+C {lab_pin.sym} 140 620 0 0 {name=l218 lab=DA}
+C {lab_pin.sym} 180 650 0 0 {name=l219 lab=VSS}
+C {lab_pin.sym} 180 620 0 0 {name=l220 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 620 0 0 {name=MLB1 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 590 0 0 {name=l221 lab=DB}
+C {lab_pin.sym} 300 620 0 0 {name=l222 lab=DB}
+C {lab_pin.sym} 340 650 0 0 {name=l223 lab=VSS}
+C {lab_pin.sym} 340 620 0 0 {name=l224 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 620 0 0 {name=MLB2 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 590 0 0 {name=l225 lab=DB}
+C {lab_pin.sym} 460 620 0 0 {name=l226 lab=DB}
+C {lab_pin.sym} 500 650 0 0 {name=l227 lab=VSS}
+C {lab_pin.sym} 500 620 0 0 {name=l228 lab=VSS}
 T {cross-coupled: half the diode, gain 2 without hysteresis} 620 510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 620 0 0 {name=MXA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 590 0 0 {name=l181 lab=DA}
-C {lab_pin.sym} 620 620 0 0 {name=l182 lab=DB}
-C {lab_pin.sym} 660 650 0 0 {name=l183 lab=VSS}
-C {lab_pin.sym} 660 620 0 0 {name=l184 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 620 0 0 {name=MXB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 590 0 0 {name=l185 lab=DB}
-C {lab_pin.sym} 780 620 0 0 {name=l186 lab=DA}
-C {lab_pin.sym} 820 650 0 0 {name=l187 lab=VSS}
-C {lab_pin.sym} 820 620 0 0 {name=l188 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 640 620 0 0 {name=MXA1 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 660 590 0 0 {name=l229 lab=DA}
+C {lab_pin.sym} 620 620 0 0 {name=l230 lab=DB}
+C {lab_pin.sym} 660 650 0 0 {name=l231 lab=VSS}
+C {lab_pin.sym} 660 620 0 0 {name=l232 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 620 0 0 {name=MXB1 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 820 590 0 0 {name=l233 lab=DB}
+C {lab_pin.sym} 780 620 0 0 {name=l234 lab=DA}
+C {lab_pin.sym} 820 650 0 0 {name=l235 lab=VSS}
+C {lab_pin.sym} 820 620 0 0 {name=l236 lab=VSS}
 T {copies of the DA diodes, two thirds of the DA current: pull X down while the ramp is below VREF} -20 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 910 0 0 {name=MCA1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 880 0 0 {name=l189 lab=X}
-C {lab_pin.sym} -20 910 0 0 {name=l190 lab=DA}
-C {lab_pin.sym} 20 940 0 0 {name=l191 lab=VSS}
-C {lab_pin.sym} 20 910 0 0 {name=l192 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 910 0 0 {name=MCA2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 880 0 0 {name=l193 lab=X}
-C {lab_pin.sym} 140 910 0 0 {name=l194 lab=DA}
-C {lab_pin.sym} 180 940 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 180 910 0 0 {name=l196 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 910 0 0 {name=MCA1 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 880 0 0 {name=l237 lab=X}
+C {lab_pin.sym} -20 910 0 0 {name=l238 lab=DA}
+C {lab_pin.sym} 20 940 0 0 {name=l239 lab=VSS}
+C {lab_pin.sym} 20 910 0 0 {name=l240 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 910 0 0 {name=MCA2 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 880 0 0 {name=l241 lab=X}
+C {lab_pin.sym} 140 910 0 0 {name=l242 lab=DA}
+C {lab_pin.sym} 180 940 0 0 {name=l243 lab=VSS}
+C {lab_pin.sym} 180 910 0 0 {name=l244 lab=VSS}
 T {copies of the DB diodes into the PMOS mirror, as on the DA side} 300 800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 910 0 0 {name=MCB1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 340 880 0 0 {name=l197 lab=PX}
-C {lab_pin.sym} 300 910 0 0 {name=l198 lab=DB}
-C {lab_pin.sym} 340 940 0 0 {name=l199 lab=VSS}
-C {lab_pin.sym} 340 910 0 0 {name=l200 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 910 0 0 {name=MCB2 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 880 0 0 {name=l201 lab=PX}
-C {lab_pin.sym} 460 910 0 0 {name=l202 lab=DB}
-C {lab_pin.sym} 500 940 0 0 {name=l203 lab=VSS}
-C {lab_pin.sym} 500 910 0 0 {name=l204 lab=VSS}
-T {PMOS mirror: W 2 L 2 units at about 0.3 V overdrive. Its mismatch is divided by the first stage gain, and its small gate keeps the PX pole near 5 ns} 620 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 320 910 0 0 {name=MCB1 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 340 880 0 0 {name=l245 lab=PX}
+C {lab_pin.sym} 300 910 0 0 {name=l246 lab=DB}
+C {lab_pin.sym} 340 940 0 0 {name=l247 lab=VSS}
+C {lab_pin.sym} 340 910 0 0 {name=l248 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 480 910 0 0 {name=MCB2 L=1.5 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 880 0 0 {name=l249 lab=PX}
+C {lab_pin.sym} 460 910 0 0 {name=l250 lab=DB}
+C {lab_pin.sym} 500 940 0 0 {name=l251 lab=VSS}
+C {lab_pin.sym} 500 910 0 0 {name=l252 lab=VSS}
+T {PMOS mirror: three W 2 L 2 units a side. Its mismatch is divided by the first stage gain, and its small gate keeps the PX pole fast.} 620 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 910 0 0 {name=MMA1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 660 880 0 0 {name=l205 lab=VDD}
-C {lab_pin.sym} 620 910 0 0 {name=l206 lab=PX}
-C {lab_pin.sym} 660 940 0 0 {name=l207 lab=PX}
-C {lab_pin.sym} 660 910 0 0 {name=l208 lab=VDD}
+C {lab_pin.sym} 660 880 0 0 {name=l253 lab=VDD}
+C {lab_pin.sym} 620 910 0 0 {name=l254 lab=PX}
+C {lab_pin.sym} 660 940 0 0 {name=l255 lab=PX}
+C {lab_pin.sym} 660 910 0 0 {name=l256 lab=VDD}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 910 0 0 {name=MMA2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 820 880 0 0 {name=l209 lab=VDD}
-C {lab_pin.sym} 780 910 0 0 {name=l210 lab=PX}
-C {lab_pin.sym} 820 940 0 0 {name=l211 lab=PX}
-C {lab_pin.sym} 820 910 0 0 {name=l212 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 910 0 0 {name=MMB1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 980 880 0 0 {name=l213 lab=VDD}
-C {lab_pin.sym} 940 910 0 0 {name=l214 lab=PX}
-C {lab_pin.sym} 980 940 0 0 {name=l215 lab=X}
-C {lab_pin.sym} 980 910 0 0 {name=l216 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1140 880 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 1100 910 0 0 {name=l218 lab=PX}
-C {lab_pin.sym} 1140 940 0 0 {name=l219 lab=X}
-C {lab_pin.sym} 1140 910 0 0 {name=l220 lab=VDD}
-T {pulls PX to VDD while disabled} 1260 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1280 910 0 0 {name=MSW3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1300 880 0 0 {name=l221 lab=VDD}
-C {lab_pin.sym} 1260 910 0 0 {name=l222 lab=EN}
-C {lab_pin.sym} 1300 940 0 0 {name=l223 lab=PX}
-C {lab_pin.sym} 1300 910 0 0 {name=l224 lab=VDD}
-T {holds X low while disabled} 1420 740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1440 910 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1460 880 0 0 {name=l225 lab=X}
-C {lab_pin.sym} 1420 910 0 0 {name=l226 lab=ENB}
-C {lab_pin.sym} 1460 940 0 0 {name=l227 lab=VSS}
-C {lab_pin.sym} 1460 910 0 0 {name=l228 lab=VSS}
-T {detector: weak L 2 pull-up, lvt pull-down, trips near 0.5 V} -20 1170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1260 0 0 {name=MO1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 1230 0 0 {name=l229 lab=VDD}
-C {lab_pin.sym} -20 1260 0 0 {name=l230 lab=X}
-C {lab_pin.sym} 20 1290 0 0 {name=l231 lab=Y}
-C {lab_pin.sym} 20 1260 0 0 {name=l232 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1260 0 0 {name=MO2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 180 1230 0 0 {name=l233 lab=Y}
-C {lab_pin.sym} 140 1260 0 0 {name=l234 lab=X}
-C {lab_pin.sym} 180 1290 0 0 {name=l235 lab=VSS}
-C {lab_pin.sym} 180 1260 0 0 {name=l236 lab=VSS}
-T {NOR with ENB: pfet_01v8 enable switch, lvt pull-up at L 1 against leakage} 300 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 320 1260 0 0 {name=MO3 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 340 1230 0 0 {name=l237 lab=VDD}
-C {lab_pin.sym} 300 1260 0 0 {name=l238 lab=ENB}
-C {lab_pin.sym} 340 1290 0 0 {name=l239 lab=NOR}
-C {lab_pin.sym} 340 1260 0 0 {name=l240 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1260 0 0 {name=MO4 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 500 1230 0 0 {name=l241 lab=NOR}
-C {lab_pin.sym} 460 1260 0 0 {name=l242 lab=Y}
-C {lab_pin.sym} 500 1290 0 0 {name=l243 lab=CMP}
-C {lab_pin.sym} 500 1260 0 0 {name=l244 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 640 1260 0 0 {name=MO5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 660 1230 0 0 {name=l245 lab=CMP}
-C {lab_pin.sym} 620 1260 0 0 {name=l246 lab=Y}
-C {lab_pin.sym} 660 1290 0 0 {name=l247 lab=VSS}
-C {lab_pin.sym} 660 1260 0 0 {name=l248 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1260 0 0 {name=MO6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1230 0 0 {name=l249 lab=CMP}
-C {lab_pin.sym} 780 1260 0 0 {name=l250 lab=ENB}
-C {lab_pin.sym} 820 1290 0 0 {name=l251 lab=VSS}
-C {lab_pin.sym} 820 1260 0 0 {name=l252 lab=VSS}
-T {wire loads: 5 fF on inner nets, 20 fF on CMP, which leaves the block} -20 1460 0 0 0.2 0.2 {}
-C {capa.sym} 0 1550 0 0 {name=Cw_ENB value=5f m=1}
-C {lab_pin.sym} 0 1520 0 0 {name=l253 lab=ENB}
-C {lab_pin.sym} 0 1580 0 0 {name=l254 lab=VSS}
-C {capa.sym} 160 1550 0 0 {name=Cw_EN value=5f m=1}
-C {lab_pin.sym} 160 1520 0 0 {name=l255 lab=EN}
-C {lab_pin.sym} 160 1580 0 0 {name=l256 lab=VSS}
-C {capa.sym} 320 1550 0 0 {name=Cw_BU value=5f m=1}
-C {lab_pin.sym} 320 1520 0 0 {name=l257 lab=BU}
-C {lab_pin.sym} 320 1580 0 0 {name=l258 lab=VSS}
-C {capa.sym} 480 1550 0 0 {name=Cw_NB value=5f m=1}
-C {lab_pin.sym} 480 1520 0 0 {name=l259 lab=NB}
-C {lab_pin.sym} 480 1580 0 0 {name=l260 lab=VSS}
-C {capa.sym} 640 1550 0 0 {name=Cw_PB value=5f m=1}
-C {lab_pin.sym} 640 1520 0 0 {name=l261 lab=PB}
-C {lab_pin.sym} 640 1580 0 0 {name=l262 lab=VSS}
-C {capa.sym} 800 1550 0 0 {name=Cw_TAIL value=5f m=1}
-C {lab_pin.sym} 800 1520 0 0 {name=l263 lab=TAIL}
-C {lab_pin.sym} 800 1580 0 0 {name=l264 lab=VSS}
-C {capa.sym} 960 1550 0 0 {name=Cw_DA value=5f m=1}
-C {lab_pin.sym} 960 1520 0 0 {name=l265 lab=DA}
-C {lab_pin.sym} 960 1580 0 0 {name=l266 lab=VSS}
-C {capa.sym} 1120 1550 0 0 {name=Cw_DB value=5f m=1}
-C {lab_pin.sym} 1120 1520 0 0 {name=l267 lab=DB}
-C {lab_pin.sym} 1120 1580 0 0 {name=l268 lab=VSS}
-C {capa.sym} 1280 1550 0 0 {name=Cw_X value=5f m=1}
-C {lab_pin.sym} 1280 1520 0 0 {name=l269 lab=X}
-C {lab_pin.sym} 1280 1580 0 0 {name=l270 lab=VSS}
-C {capa.sym} 1440 1550 0 0 {name=Cw_Y value=5f m=1}
-C {lab_pin.sym} 1440 1520 0 0 {name=l271 lab=Y}
-C {lab_pin.sym} 1440 1580 0 0 {name=l272 lab=VSS}
-C {capa.sym} 1600 1550 0 0 {name=Cw_NOR value=5f m=1}
-C {lab_pin.sym} 1600 1520 0 0 {name=l273 lab=NOR}
-C {lab_pin.sym} 1600 1580 0 0 {name=l274 lab=VSS}
-C {capa.sym} 1760 1550 0 0 {name=Cw_PX value=5f m=1}
-C {lab_pin.sym} 1760 1520 0 0 {name=l275 lab=PX}
-C {lab_pin.sym} 1760 1580 0 0 {name=l276 lab=VSS}
-C {capa.sym} 1920 1550 0 0 {name=Cw_CMP value=20f m=1}
-C {lab_pin.sym} 1920 1520 0 0 {name=l277 lab=CMP}
-C {lab_pin.sym} 1920 1580 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 820 880 0 0 {name=l257 lab=VDD}
+C {lab_pin.sym} 780 910 0 0 {name=l258 lab=PX}
+C {lab_pin.sym} 820 940 0 0 {name=l259 lab=PX}
+C {lab_pin.sym} 820 910 0 0 {name=l260 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 910 0 0 {name=MMA3 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 980 880 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} 940 910 0 0 {name=l262 lab=PX}
+C {lab_pin.sym} 980 940 0 0 {name=l263 lab=PX}
+C {lab_pin.sym} 980 910 0 0 {name=l264 lab=VDD}
+T {output side 10% wider: with the mirror drain offset the trip leads by about 6 mV at tt, which cancels most of the lag on the ramp} 1100 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB1 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1140 880 0 0 {name=l265 lab=VDD}
+C {lab_pin.sym} 1100 910 0 0 {name=l266 lab=PX}
+C {lab_pin.sym} 1140 940 0 0 {name=l267 lab=X}
+C {lab_pin.sym} 1140 910 0 0 {name=l268 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 910 0 0 {name=MMB2 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1300 880 0 0 {name=l269 lab=VDD}
+C {lab_pin.sym} 1260 910 0 0 {name=l270 lab=PX}
+C {lab_pin.sym} 1300 940 0 0 {name=l271 lab=X}
+C {lab_pin.sym} 1300 910 0 0 {name=l272 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 910 0 0 {name=MMB3 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1460 880 0 0 {name=l273 lab=VDD}
+C {lab_pin.sym} 1420 910 0 0 {name=l274 lab=PX}
+C {lab_pin.sym} 1460 940 0 0 {name=l275 lab=X}
+C {lab_pin.sym} 1460 910 0 0 {name=l276 lab=VDD}
+T {pulls PX to VDD while disabled} 1580 740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 910 0 0 {name=MSW3 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1620 880 0 0 {name=l277 lab=VDD}
+C {lab_pin.sym} 1580 910 0 0 {name=l278 lab=EN}
+C {lab_pin.sym} 1620 940 0 0 {name=l279 lab=PX}
+C {lab_pin.sym} 1620 910 0 0 {name=l280 lab=VDD}
+T {holds X low while disabled} 1740 720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1760 910 0 0 {name=MD3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 880 0 0 {name=l281 lab=X}
+C {lab_pin.sym} 1740 910 0 0 {name=l282 lab=ENB}
+C {lab_pin.sym} 1780 940 0 0 {name=l283 lab=VSS}
+C {lab_pin.sym} 1780 910 0 0 {name=l284 lab=VSS}
+T {detector: weak L 2 pull-up, lvt pull-down, trips near 0.5 V} -20 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MO1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 0 {name=l285 lab=VDD}
+C {lab_pin.sym} -20 1280 0 0 {name=l286 lab=X}
+C {lab_pin.sym} 20 1310 0 0 {name=l287 lab=Y}
+C {lab_pin.sym} 20 1280 0 0 {name=l288 lab=VDD}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1280 0 0 {name=MO2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 1250 0 0 {name=l289 lab=Y}
+C {lab_pin.sym} 140 1280 0 0 {name=l290 lab=X}
+C {lab_pin.sym} 180 1310 0 0 {name=l291 lab=VSS}
+C {lab_pin.sym} 180 1280 0 0 {name=l292 lab=VSS}
+T {NOR with ENB: pfet_01v8 enable switch, lvt pull-up at L 1 against leakage} 300 1170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 320 1280 0 0 {name=MO3 L=0.5 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 340 1250 0 0 {name=l293 lab=VDD}
+C {lab_pin.sym} 300 1280 0 0 {name=l294 lab=ENB}
+C {lab_pin.sym} 340 1310 0 0 {name=l295 lab=NOR}
+C {lab_pin.sym} 340 1280 0 0 {name=l296 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 1280 0 0 {name=MO4 L=1 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 500 1250 0 0 {name=l297 lab=NOR}
+C {lab_pin.sym} 460 1280 0 0 {name=l298 lab=Y}
+C {lab_pin.sym} 500 1310 0 0 {name=l299 lab=CMP}
+C {lab_pin.sym} 500 1280 0 0 {name=l300 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 640 1280 0 0 {name=MO5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 660 1250 0 0 {name=l301 lab=CMP}
+C {lab_pin.sym} 620 1280 0 0 {name=l302 lab=Y}
+C {lab_pin.sym} 660 1310 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 660 1280 0 0 {name=l304 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1280 0 0 {name=MO6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 1250 0 0 {name=l305 lab=CMP}
+C {lab_pin.sym} 780 1280 0 0 {name=l306 lab=ENB}
+C {lab_pin.sym} 820 1310 0 0 {name=l307 lab=VSS}
+C {lab_pin.sym} 820 1280 0 0 {name=l308 lab=VSS}
+T {wire loads: 5 fF on inner nets, 20 fF on CMP, which leaves the block} -20 1480 0 0 0.2 0.2 {}
+C {capa.sym} 0 1570 0 0 {name=Cw_ENB value=5f m=1}
+C {lab_pin.sym} 0 1540 0 0 {name=l309 lab=ENB}
+C {lab_pin.sym} 0 1600 0 0 {name=l310 lab=VSS}
+C {capa.sym} 160 1570 0 0 {name=Cw_EN value=5f m=1}
+C {lab_pin.sym} 160 1540 0 0 {name=l311 lab=EN}
+C {lab_pin.sym} 160 1600 0 0 {name=l312 lab=VSS}
+C {capa.sym} 320 1570 0 0 {name=Cw_BU value=5f m=1}
+C {lab_pin.sym} 320 1540 0 0 {name=l313 lab=BU}
+C {lab_pin.sym} 320 1600 0 0 {name=l314 lab=VSS}
+C {capa.sym} 480 1570 0 0 {name=Cw_NB value=5f m=1}
+C {lab_pin.sym} 480 1540 0 0 {name=l315 lab=NB}
+C {lab_pin.sym} 480 1600 0 0 {name=l316 lab=VSS}
+C {capa.sym} 640 1570 0 0 {name=Cw_PB value=5f m=1}
+C {lab_pin.sym} 640 1540 0 0 {name=l317 lab=PB}
+C {lab_pin.sym} 640 1600 0 0 {name=l318 lab=VSS}
+C {capa.sym} 800 1570 0 0 {name=Cw_TAIL value=5f m=1}
+C {lab_pin.sym} 800 1540 0 0 {name=l319 lab=TAIL}
+C {lab_pin.sym} 800 1600 0 0 {name=l320 lab=VSS}
+C {capa.sym} 960 1570 0 0 {name=Cw_DA value=5f m=1}
+C {lab_pin.sym} 960 1540 0 0 {name=l321 lab=DA}
+C {lab_pin.sym} 960 1600 0 0 {name=l322 lab=VSS}
+C {capa.sym} 1120 1570 0 0 {name=Cw_DB value=5f m=1}
+C {lab_pin.sym} 1120 1540 0 0 {name=l323 lab=DB}
+C {lab_pin.sym} 1120 1600 0 0 {name=l324 lab=VSS}
+C {capa.sym} 1280 1570 0 0 {name=Cw_X value=5f m=1}
+C {lab_pin.sym} 1280 1540 0 0 {name=l325 lab=X}
+C {lab_pin.sym} 1280 1600 0 0 {name=l326 lab=VSS}
+C {capa.sym} 1440 1570 0 0 {name=Cw_Y value=5f m=1}
+C {lab_pin.sym} 1440 1540 0 0 {name=l327 lab=Y}
+C {lab_pin.sym} 1440 1600 0 0 {name=l328 lab=VSS}
+C {capa.sym} 1600 1570 0 0 {name=Cw_NOR value=5f m=1}
+C {lab_pin.sym} 1600 1540 0 0 {name=l329 lab=NOR}
+C {lab_pin.sym} 1600 1600 0 0 {name=l330 lab=VSS}
+C {capa.sym} 1760 1570 0 0 {name=Cw_PX value=5f m=1}
+C {lab_pin.sym} 1760 1540 0 0 {name=l331 lab=PX}
+C {lab_pin.sym} 1760 1600 0 0 {name=l332 lab=VSS}
+C {capa.sym} 1920 1570 0 0 {name=Cw_CMP value=20f m=1}
+C {lab_pin.sym} 1920 1540 0 0 {name=l333 lab=CMP}
+C {lab_pin.sym} 1920 1600 0 0 {name=l334 lab=VSS}
