@@ -78,8 +78,8 @@ C {lab_pin.sym} 1140 -340 0 0 {name=l45 lab=NB}
 C {lab_pin.sym} 1100 -310 0 0 {name=l46 lab=ENB}
 C {lab_pin.sym} 1140 -280 0 0 {name=l47 lab=VSS}
 C {lab_pin.sym} 1140 -310 0 0 {name=l48 lab=VSS}
-T {PMOS diode: one unit of the tail array} 1260 -480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -310 0 0 {name=MPB L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {PMOS diode: one unit of the tail array, W 4 L 4 so that the tail keeps 0.1 V of margin at ss_cold} 1260 -480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 -310 0 0 {name=MPB L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 -340 0 0 {name=l49 lab=VDD}
 C {lab_pin.sym} 1260 -310 0 0 {name=l50 lab=PB}
 C {lab_pin.sym} 1300 -280 0 0 {name=l51 lab=PB}
@@ -91,182 +91,182 @@ C {lab_pin.sym} 1420 -310 0 0 {name=l54 lab=EN}
 C {lab_pin.sym} 1460 -280 0 0 {name=l55 lab=PB}
 C {lab_pin.sym} 1460 -310 0 0 {name=l56 lab=VDD}
 T {tail: 36 units of the PB diode, 12 uA at tt. The current sets the delay at ff_hot, where BIAS is lowest} -20 -30 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=MT1 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 60 0 0 {name=MT1 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} -20 60 0 0 {name=l58 lab=PB}
 C {lab_pin.sym} 20 90 0 0 {name=l59 lab=TAIL}
 C {lab_pin.sym} 20 60 0 0 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 60 0 0 {name=MT2 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 60 0 0 {name=MT2 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 30 0 0 {name=l61 lab=VDD}
 C {lab_pin.sym} 140 60 0 0 {name=l62 lab=PB}
 C {lab_pin.sym} 180 90 0 0 {name=l63 lab=TAIL}
 C {lab_pin.sym} 180 60 0 0 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 60 0 0 {name=MT3 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 60 0 0 {name=MT3 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 340 30 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 300 60 0 0 {name=l66 lab=PB}
 C {lab_pin.sym} 340 90 0 0 {name=l67 lab=TAIL}
 C {lab_pin.sym} 340 60 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 60 0 0 {name=MT4 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 60 0 0 {name=MT4 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 500 30 0 0 {name=l69 lab=VDD}
 C {lab_pin.sym} 460 60 0 0 {name=l70 lab=PB}
 C {lab_pin.sym} 500 90 0 0 {name=l71 lab=TAIL}
 C {lab_pin.sym} 500 60 0 0 {name=l72 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 60 0 0 {name=MT5 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 640 60 0 0 {name=MT5 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 660 30 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 620 60 0 0 {name=l74 lab=PB}
 C {lab_pin.sym} 660 90 0 0 {name=l75 lab=TAIL}
 C {lab_pin.sym} 660 60 0 0 {name=l76 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=MT6 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 60 0 0 {name=MT6 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 820 30 0 0 {name=l77 lab=VDD}
 C {lab_pin.sym} 780 60 0 0 {name=l78 lab=PB}
 C {lab_pin.sym} 820 90 0 0 {name=l79 lab=TAIL}
 C {lab_pin.sym} 820 60 0 0 {name=l80 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 60 0 0 {name=MT7 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 960 60 0 0 {name=MT7 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 30 0 0 {name=l81 lab=VDD}
 C {lab_pin.sym} 940 60 0 0 {name=l82 lab=PB}
 C {lab_pin.sym} 980 90 0 0 {name=l83 lab=TAIL}
 C {lab_pin.sym} 980 60 0 0 {name=l84 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 60 0 0 {name=MT8 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 60 0 0 {name=MT8 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 30 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1100 60 0 0 {name=l86 lab=PB}
 C {lab_pin.sym} 1140 90 0 0 {name=l87 lab=TAIL}
 C {lab_pin.sym} 1140 60 0 0 {name=l88 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 60 0 0 {name=MT9 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 60 0 0 {name=MT9 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1260 60 0 0 {name=l90 lab=PB}
 C {lab_pin.sym} 1300 90 0 0 {name=l91 lab=TAIL}
 C {lab_pin.sym} 1300 60 0 0 {name=l92 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 60 0 0 {name=MT10 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 60 0 0 {name=MT10 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 0 {name=l93 lab=VDD}
 C {lab_pin.sym} 1420 60 0 0 {name=l94 lab=PB}
 C {lab_pin.sym} 1460 90 0 0 {name=l95 lab=TAIL}
 C {lab_pin.sym} 1460 60 0 0 {name=l96 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 60 0 0 {name=MT11 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 60 0 0 {name=MT11 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 30 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 1580 60 0 0 {name=l98 lab=PB}
 C {lab_pin.sym} 1620 90 0 0 {name=l99 lab=TAIL}
 C {lab_pin.sym} 1620 60 0 0 {name=l100 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 60 0 0 {name=MT12 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1760 60 0 0 {name=MT12 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1780 30 0 0 {name=l101 lab=VDD}
 C {lab_pin.sym} 1740 60 0 0 {name=l102 lab=PB}
 C {lab_pin.sym} 1780 90 0 0 {name=l103 lab=TAIL}
 C {lab_pin.sym} 1780 60 0 0 {name=l104 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 60 0 0 {name=MT13 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1920 60 0 0 {name=MT13 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1940 30 0 0 {name=l105 lab=VDD}
 C {lab_pin.sym} 1900 60 0 0 {name=l106 lab=PB}
 C {lab_pin.sym} 1940 90 0 0 {name=l107 lab=TAIL}
 C {lab_pin.sym} 1940 60 0 0 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 60 0 0 {name=MT14 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2080 60 0 0 {name=MT14 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2100 30 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 2060 60 0 0 {name=l110 lab=PB}
 C {lab_pin.sym} 2100 90 0 0 {name=l111 lab=TAIL}
 C {lab_pin.sym} 2100 60 0 0 {name=l112 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 60 0 0 {name=MT15 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 60 0 0 {name=MT15 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 30 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 2220 60 0 0 {name=l114 lab=PB}
 C {lab_pin.sym} 2260 90 0 0 {name=l115 lab=TAIL}
 C {lab_pin.sym} 2260 60 0 0 {name=l116 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MT16 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 60 0 0 {name=MT16 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 0 {name=l117 lab=VDD}
 C {lab_pin.sym} 2380 60 0 0 {name=l118 lab=PB}
 C {lab_pin.sym} 2420 90 0 0 {name=l119 lab=TAIL}
 C {lab_pin.sym} 2420 60 0 0 {name=l120 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 60 0 0 {name=MT17 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2560 60 0 0 {name=MT17 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2580 30 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 2540 60 0 0 {name=l122 lab=PB}
 C {lab_pin.sym} 2580 90 0 0 {name=l123 lab=TAIL}
 C {lab_pin.sym} 2580 60 0 0 {name=l124 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 60 0 0 {name=MT18 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2720 60 0 0 {name=MT18 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2740 30 0 0 {name=l125 lab=VDD}
 C {lab_pin.sym} 2700 60 0 0 {name=l126 lab=PB}
 C {lab_pin.sym} 2740 90 0 0 {name=l127 lab=TAIL}
 C {lab_pin.sym} 2740 60 0 0 {name=l128 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 60 0 0 {name=MT19 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 60 0 0 {name=MT19 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2900 30 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 2860 60 0 0 {name=l130 lab=PB}
 C {lab_pin.sym} 2900 90 0 0 {name=l131 lab=TAIL}
 C {lab_pin.sym} 2900 60 0 0 {name=l132 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 60 0 0 {name=MT20 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3040 60 0 0 {name=MT20 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3060 30 0 0 {name=l133 lab=VDD}
 C {lab_pin.sym} 3020 60 0 0 {name=l134 lab=PB}
 C {lab_pin.sym} 3060 90 0 0 {name=l135 lab=TAIL}
 C {lab_pin.sym} 3060 60 0 0 {name=l136 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 60 0 0 {name=MT21 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 60 0 0 {name=MT21 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3220 30 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 3180 60 0 0 {name=l138 lab=PB}
 C {lab_pin.sym} 3220 90 0 0 {name=l139 lab=TAIL}
 C {lab_pin.sym} 3220 60 0 0 {name=l140 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 60 0 0 {name=MT22 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 60 0 0 {name=MT22 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 30 0 0 {name=l141 lab=VDD}
 C {lab_pin.sym} 3340 60 0 0 {name=l142 lab=PB}
 C {lab_pin.sym} 3380 90 0 0 {name=l143 lab=TAIL}
 C {lab_pin.sym} 3380 60 0 0 {name=l144 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3520 60 0 0 {name=MT23 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3520 60 0 0 {name=MT23 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3540 30 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 3500 60 0 0 {name=l146 lab=PB}
 C {lab_pin.sym} 3540 90 0 0 {name=l147 lab=TAIL}
 C {lab_pin.sym} 3540 60 0 0 {name=l148 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 60 0 0 {name=MT24 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3680 60 0 0 {name=MT24 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3700 30 0 0 {name=l149 lab=VDD}
 C {lab_pin.sym} 3660 60 0 0 {name=l150 lab=PB}
 C {lab_pin.sym} 3700 90 0 0 {name=l151 lab=TAIL}
 C {lab_pin.sym} 3700 60 0 0 {name=l152 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 60 0 0 {name=MT25 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3840 60 0 0 {name=MT25 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3860 30 0 0 {name=l153 lab=VDD}
 C {lab_pin.sym} 3820 60 0 0 {name=l154 lab=PB}
 C {lab_pin.sym} 3860 90 0 0 {name=l155 lab=TAIL}
 C {lab_pin.sym} 3860 60 0 0 {name=l156 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 60 0 0 {name=MT26 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 60 0 0 {name=MT26 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4020 30 0 0 {name=l157 lab=VDD}
 C {lab_pin.sym} 3980 60 0 0 {name=l158 lab=PB}
 C {lab_pin.sym} 4020 90 0 0 {name=l159 lab=TAIL}
 C {lab_pin.sym} 4020 60 0 0 {name=l160 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 60 0 0 {name=MT27 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4160 60 0 0 {name=MT27 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4180 30 0 0 {name=l161 lab=VDD}
 C {lab_pin.sym} 4140 60 0 0 {name=l162 lab=PB}
 C {lab_pin.sym} 4180 90 0 0 {name=l163 lab=TAIL}
 C {lab_pin.sym} 4180 60 0 0 {name=l164 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 60 0 0 {name=MT28 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4320 60 0 0 {name=MT28 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4340 30 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 4300 60 0 0 {name=l166 lab=PB}
 C {lab_pin.sym} 4340 90 0 0 {name=l167 lab=TAIL}
 C {lab_pin.sym} 4340 60 0 0 {name=l168 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 60 0 0 {name=MT29 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 60 0 0 {name=MT29 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4500 30 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 4460 60 0 0 {name=l170 lab=PB}
 C {lab_pin.sym} 4500 90 0 0 {name=l171 lab=TAIL}
 C {lab_pin.sym} 4500 60 0 0 {name=l172 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4640 60 0 0 {name=MT30 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4640 60 0 0 {name=MT30 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4660 30 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 4620 60 0 0 {name=l174 lab=PB}
 C {lab_pin.sym} 4660 90 0 0 {name=l175 lab=TAIL}
 C {lab_pin.sym} 4660 60 0 0 {name=l176 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 60 0 0 {name=MT31 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4800 60 0 0 {name=MT31 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4820 30 0 0 {name=l177 lab=VDD}
 C {lab_pin.sym} 4780 60 0 0 {name=l178 lab=PB}
 C {lab_pin.sym} 4820 90 0 0 {name=l179 lab=TAIL}
 C {lab_pin.sym} 4820 60 0 0 {name=l180 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 60 0 0 {name=MT32 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4960 60 0 0 {name=MT32 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 4980 30 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 4940 60 0 0 {name=l182 lab=PB}
 C {lab_pin.sym} 4980 90 0 0 {name=l183 lab=TAIL}
 C {lab_pin.sym} 4980 60 0 0 {name=l184 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 60 0 0 {name=MT33 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5120 60 0 0 {name=MT33 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5140 30 0 0 {name=l185 lab=VDD}
 C {lab_pin.sym} 5100 60 0 0 {name=l186 lab=PB}
 C {lab_pin.sym} 5140 90 0 0 {name=l187 lab=TAIL}
 C {lab_pin.sym} 5140 60 0 0 {name=l188 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 60 0 0 {name=MT34 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 60 0 0 {name=MT34 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5300 30 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 5260 60 0 0 {name=l190 lab=PB}
 C {lab_pin.sym} 5300 90 0 0 {name=l191 lab=TAIL}
 C {lab_pin.sym} 5300 60 0 0 {name=l192 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 60 0 0 {name=MT35 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5440 60 0 0 {name=MT35 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5460 30 0 0 {name=l193 lab=VDD}
 C {lab_pin.sym} 5420 60 0 0 {name=l194 lab=PB}
 C {lab_pin.sym} 5460 90 0 0 {name=l195 lab=TAIL}
 C {lab_pin.sym} 5460 60 0 0 {name=l196 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 60 0 0 {name=MT36 L=8 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5600 60 0 0 {name=MT36 L=4 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 5620 30 0 0 {name=l197 lab=VDD}
 C {lab_pin.sym} 5580 60 0 0 {name=l198 lab=PB}
 C {lab_pin.sym} 5620 90 0 0 {name=l199 lab=TAIL}
