@@ -94,7 +94,7 @@ powerup: all
 # The comparator's own bench is run once benches/comparator.sp exists. Mismatch
 # rows are left out (--samples 0), since they belong to the typical corner.
 # The output is recorded in records/crossings.txt, missed rows too.
-crossings: netlists lvs sar
+crossings: netlists lvs layout sar
 	@mkdir -p build records
 	@set -o pipefail; status=0; \
 	revision="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo ' with local changes')"; \
