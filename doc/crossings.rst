@@ -64,38 +64,46 @@ Run every crossing with::
 
 The configuration, ``records/iref_crossings.toml``, includes
 ``signoff/iref.toml`` and adds the six corners. It lies outside ``signoff/``,
-so CI never runs it. The target runs startup, loop, headroom, ramp, supply,
-tempco and powerup at every crossing on two cores, and adds the comparator's
-own bench once ``benches/comparator.sp`` exists. Until then it prints a line
-saying that it skipped that bench. Note that a bench named ``comparator`` must
-then be entered in ``signoff/iref.toml``, or the target stops with an error.
+so CI never runs it. The target draws the core first (``make layout``), then
+runs startup, loop, headroom, ramp, supply, tempco, powerup and comparator at
+every crossing on two cores. If ``benches/comparator.sp`` is missing, it
+prints a line saying that it skipped that bench.
 
 Every row of ``signoff/iref.limits.toml`` and ``signoff/iref.toml`` that reads
 one of these benches is judged at each crossing, and the target exits non-zero
-when a row is missed or a run fails. The 30-sample mismatch row is left out.
-As at the locked corners, the rows ``calibrated`` and ``final_code`` run
-powerup at 27 C with the crossing's process and supply, ``done_cycles`` runs
-it at the crossing's own temperature, and the start-up rows use both supply
-ramps (10 us and 1 ms). The run takes about 7.5 minutes, and its output is
-recorded in ``records/crossings.txt``.
+when a row is missed or a run fails. The 30-sample mismatch rows are left out
+(``--samples 0``). As at the locked corners, the rows ``calibrated`` and
+``final_code`` run powerup at 27 C with the crossing's process and supply,
+``done_cycles`` and ``settle_us`` run it at the crossing's own temperature,
+and the start-up rows use both supply ramps (10 us and 1 ms). The run took
+16 minutes while a CI run shared the machine, and its output is recorded in
+``records/crossings.txt``.
 
 Results
 -------
 
-Every figure below comes from one run, ``make crossings`` on commit ec311bc,
+Every figure below comes from one run, ``make crossings`` on commit 5c40170,
 which ran::
 
-    signoff sim records/iref_crossings.toml startup loop headroom ramp supply tempco powerup \
+    signoff sim records/iref_crossings.toml startup loop headroom ramp supply tempco powerup comparator \
         --corner ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs --samples 0 -j 2
 
-The figures come from the schematic netlists, because no block is drawn yet.
-At that commit the three leaves of the core (lntc4, lntc5 and the subtracter)
-carry no estimated wire loads, since those were taken out for the drawn core,
-so the core ran without any wire capacitance. That bears mostly on the loop
-and start-up figures. The comparator bench was skipped, because
-``benches/comparator.sp`` does not exist on this branch.
+The core (lntc4, lntc5 and the subtracter) is simulated from its extracted
+layout, with the wire capacitance that Magic extracts, in every bench that
+holds it. The trim mirror, the ramp and the comparator are still schematic.
+signoff therefore reports each row as judged "on the schematic", and its
+closing line in the record names the three schematic blocks. The ramp bench
+holds the ramp alone, so its figures are the same as at ec311bc. The
+comparator is the PMOS-input design, and the lntc5 driver is 0.835 um wide.
 
-Every row is met at every crossing, and every block works at each of them.
+Two rows of the comparator are missed, each at one crossing:
+
+- ``comparator_delay`` is 25.13 ns at ff_hot_lv, against at most 25 ns.
+- ``comparator_crossing`` is 0.561% at fs, against at most 0.5%.
+
+Every other row that the crossings are held to is met at each of them. Every
+block works at every crossing, and calibration ends inside the trim range with
+the output within 0.62% of its target at 27 C.
 
 .. list-table:: Rows of the specification
    :header-rows: 1
@@ -111,12 +119,12 @@ Every row is met at every crossing, and every block works at each of them.
      - Status
    * - calibrated (at 27 C)
      - 6%
-     - 0.30%
-     - 0.04%
-     - 0.77%
-     - 0.66%
-     - 0.06%
-     - 0.77%
+     - 0.01%
+     - 0.40%
+     - 0.46%
+     - 0.34%
+     - 0.10%
+     - 0.62%
      - met
    * - done_cycles
      - 300
@@ -129,21 +137,21 @@ Every row is met at every crossing, and every block works at each of them.
      - met
    * - temperature (codes 0, 32, 63)
      - 5%
-     - 2.79%
+     - 2.73%
+     - 1.81%
+     - 2.86%
      - 1.69%
-     - 2.92%
-     - 1.56%
-     - 2.99%
-     - 1.65%
+     - 3.06%
+     - 1.64%
      - met
    * - supply (code 32)
      - 2%
-     - 0.065%
-     - 0.195%
-     - 0.065%
-     - 0.195%
-     - 0.155%
-     - 0.101%
+     - 0.066%
+     - 0.193%
+     - 0.066%
+     - 0.193%
+     - 0.162%
+     - 0.091%
      - met
    * - loop_lntc4
      - 0.8
@@ -151,8 +159,8 @@ Every row is met at every crossing, and every block works at each of them.
      - 0.568
      - 0.544
      - 0.568
-     - 0.554
-     - 0.540
+     - 0.553
+     - 0.541
      - met
    * - loop_lntc5
      - 0.8
@@ -160,26 +168,26 @@ Every row is met at every crossing, and every block works at each of them.
      - 0.425
      - 0.320
      - 0.428
-     - 0.382
+     - 0.381
      - 0.348
      - met
    * - start_lntc4 (10 us / 1 ms ramp)
      - 20 us
-     - 2.5 / 0 us
-     - 2.5 / 0 us
-     - 4.2 / 0 us
-     - 1.3 / 0 us
-     - 5.7 / 0 us
+     - 2.3 / 0 us
+     - 2.3 / 0 us
+     - 4.1 / 0 us
+     - 0.9 / 0 us
+     - 4.0 / 0 us
      - 1.1 / 0 us
      - met
    * - start_lntc5 (10 us / 1 ms ramp)
      - 20 us
-     - 2.1 / 0 us
-     - 3.1 / 0 us
-     - 3.8 / 0 us
-     - 1.9 / 0 us
-     - 4.9 / 0 us
-     - 1.1 / 0 us
+     - 1.7 / 0 us
+     - 2.3 / 0 us
+     - 3.3 / 0 us
+     - 1.3 / 0 us
+     - 3.2 / 0 us
+     - 0.7 / 0 us
      - met
 
 .. list-table:: Rows of the project
@@ -214,47 +222,75 @@ Every row is met at every crossing, and every block works at each of them.
      - met
    * - headroom_core
      - 0 mV
-     - 78.2 mV
-     - 34.5 mV
+     - 78.1 mV
+     - 34.4 mV
      - 69.0 mV
-     - 41.4 mV
-     - 58.5 mV
+     - 41.3 mV
+     - 58.4 mV
      - 60.7 mV
      - met
    * - headroom_trim
      - 0 mV
-     - 88.1 mV
-     - 60.1 mV
-     - 78.9 mV
-     - 56.4 mV
+     - 88.2 mV
+     - 60.2 mV
+     - 79.0 mV
+     - 56.5 mV
      - 71.5 mV
      - 104.5 mV
      - met
    * - headroom_comparator
      - 0 mV
-     - 307.7 mV
-     - 86.1 mV
-     - 275.9 mV
-     - 88.3 mV
-     - 351.6 mV
-     - 54.4 mV
+     - 242.8 mV
+     - 58.2 mV
+     - 109.5 mV
+     - 55.1 mV
+     - 231.9 mV
+     - 68.0 mV
+     - met
+   * - settle_us
+     - 10 us
+     - 4.6 us
+     - 6.2 us
+     - 4.7 us
+     - 6.1 us
+     - 4.7 us
+     - 6.1 us
      - met
    * - final_code (at 27 C)
      - 4 to 59
      - 39
      - 10
      - 21
-     - 26
+     - 25
      - 20
      - 28
      - met
+   * - comparator_delay
+     - 25 ns
+     - 6.37 ns
+     - 25.13 ns
+     - 14.80 ns
+     - 18.18 ns
+     - 16.66 ns
+     - 9.37 ns
+     - missed at ff_hot_lv
+   * - comparator_crossing
+     - 0.5%
+     - 0.164%
+     - 0.449%
+     - 0.206%
+     - 0.357%
+     - 0.135%
+     - 0.561%
+     - missed at fs
 
 Three rows are set at the typical corner alone, so the crossings are not held
 to them. The same run prints their figures, which are given here for
 reference. Note that ``signoff sim --corner`` still judges them, so a
 crossing that exceeded calibrated_tt or supply_current would make the target
-exit non-zero. The stretch bar of 2.5% would be exceeded at ss_cold_hv,
-ss_cold_cap_low and sf.
+exit non-zero. The stretch bar of 2.5% is exceeded at ss_cold_hv,
+ss_cold_cap_low and sf, and the record reports temperature_stretch as missed
+there.
 
 .. list-table:: Rows set at typical, for reference
    :header-rows: 1
@@ -269,28 +305,33 @@ ss_cold_cap_low and sf.
      - fs
    * - calibrated_tt (at the crossing's temperature)
      - 6%
-     - 0.34%
-     - 1.80%
-     - 0.65%
-     - 1.82%
-     - 0.06%
-     - 0.77%
+     - 0.41%
+     - 1.98%
+     - 0.29%
+     - 0.72%
+     - 0.10%
+     - 0.62%
    * - supply_current (at the crossing's temperature)
      - 45 uA
-     - 28.3 uA
+     - 28.4 uA
      - 19.3 uA
-     - 28.2 uA
-     - 19.5 uA
+     - 28.3 uA
+     - 19.6 uA
      - 22.2 uA
-     - 23.5 uA
+     - 23.6 uA
    * - temperature_stretch
      - 2.5%
-     - 2.79%
+     - 2.73%
+     - 1.81%
+     - 2.86%
      - 1.69%
-     - 2.92%
-     - 1.56%
-     - 2.99%
-     - 1.65%
+     - 3.06%
+     - 1.64%
+
+The comparator bench predicts the calibrated code from its own twin of the
+ramp and sets it before the ramp runs. Its offset below is the systematic
+offset at the nominal point, since the mismatch row ``comparator_offset`` is
+left out. No row bounds it.
 
 .. list-table:: Other figures of the same run
    :header-rows: 1
@@ -310,56 +351,80 @@ ss_cold_cap_low and sf.
      - 16.72 pF
      - 16.72 pF
    * - output after calibration at 27 C
-     - 5.65 uA
-     - 4.44 uA
-     - 4.47 uA
-     - 5.67 uA
-     - 5.01 uA
+     - 5.63 uA
+     - 4.45 uA
+     - 4.46 uA
+     - 5.61 uA
+     - 5.02 uA
      - 5.05 uA
    * - untrimmed output at code 32 (tempco, 27 C)
-     - 5.20 uA
-     - 6.11 uA
      - 5.19 uA
-     - 6.12 uA
-     - 5.91 uA
-     - 5.31 uA
+     - 6.13 uA
+     - 5.18 uA
+     - 6.14 uA
+     - 5.92 uA
+     - 5.30 uA
    * - start-up sense unit of lntc4, lntc5 (10 us ramp)
-     - 424, 275 nA
+     - 424, 276 nA
      - 250, 95 nA
-     - 423, 273 nA
+     - 423, 274 nA
      - 251, 95 nA
-     - 306, 151 nA
-     - 338, 193 nA
+     - 307, 151 nA
+     - 338, 194 nA
+   * - comparator offset without mismatch
+     - -5.9 mV
+     - -7.2 mV
+     - -3.9 mV
+     - -9.1 mV
+     - -5.7 mV
+     - -7.4 mV
+   * - code used by the comparator bench
+     - 36
+     - 10
+     - 18
+     - 26
+     - 19
+     - 27
 
-Smallest margins
-----------------
+Missed rows and smallest margins
+--------------------------------
 
-The figures that come closest to their limits are these:
+Both misses are in the comparator, which is still schematic, and both are
+small:
 
-- The core's saturation margin falls to 34.5 mV at ff_hot_lv, the smallest of
-  any crossing. At the same process and temperature with 1.98 V
-  (ff_hot_cap_high) it is 41.4 mV, so the low supply costs about 7 mV there.
-- The comparator's margin falls to 54.4 mV at fs, against 86 to 352 mV at the
-  other crossings.
-- The temperature figure is largest at sf (2.99%) and at the slow crossings
-  (2.79% and 2.92%). That is well inside the 5% row, but above the stretch
+- The delay reaches 25.13 ns at ff_hot_lv, 0.13 ns over the row. At the same
+  process and temperature with 1.98 V (ff_hot_cap_high) it is 18.18 ns, so the
+  low supply costs about 7 ns there.
+- The comparator moves the ramp's crossing by 0.561% at fs (fast NMOS, slow
+  PMOS). The next largest figure is 0.449% at ff_hot_lv.
+
+The other figures that come closest to their limits are these:
+
+- The core's saturation margin falls to 34.4 mV at ff_hot_lv, the smallest of
+  any crossing. At ff_hot_cap_high it is 41.3 mV.
+- The comparator's margin falls to 55.1 mV at ff_hot_cap_high and 58.2 mV at
+  ff_hot_lv, against 68 to 243 mV at the other crossings.
+- The temperature figure is largest at sf (3.06%) and at the slow crossings
+  (2.73% and 2.86%). That is well inside the 5% row, but above the stretch
   bar, which is set at typical alone.
-- Start-up is slowest at sf, 5.7 us for lntc4 and 4.9 us for lntc5 after the
-  10 us ramp, against 20 us.
-- Calibrated at 85 C (the done_cycles run) the output lies 1.8% from its
-  target at both fast crossings, against 0.04% and 0.66% at 27 C.
+- Calibrated at 85 C (the done_cycles run) the output lies 1.98% from its
+  target at ff_hot_lv and 0.72% at ff_hot_cap_high, against 0.40% and 0.34%
+  at 27 C.
+- Start-up is slowest at ss_cold_cap_low, 4.1 us for lntc4 and 3.3 us for
+  lntc5 after the 10 us ramp, against 20 us.
 
 When the passives move against the transistors, calibration follows the
-capacitor as intended. At ss_cold_cap_low the output settles at 4.47 uA
-(code 21) on 14.79 pF, and at ff_hot_cap_high at 5.67 uA (code 26) on
+capacitor as intended. At ss_cold_cap_low the output settles at 4.46 uA
+(code 21) on 14.79 pF, and at ff_hot_cap_high at 5.61 uA (code 25) on
 18.76 pF.
 
 What was not run
 ----------------
 
-- The comparator's own bench, which is not on this branch.
-- The psr bench (supply_noise row) and the 30-sample mismatch row, at any
+- The psr bench (supply_noise row) and the 30-sample mismatch rows
+  (temperature_mismatch, calibrated_mismatch and comparator_offset), at any
   crossing.
-- Any extracted netlist, since no block is drawn yet.
+- The trim mirror, the ramp and the comparator from a layout, since none of
+  them is drawn yet.
 - sf and fs at the ends of the supply and temperature ranges, or with the
   passives away from typical.
