@@ -138,7 +138,11 @@ was run as a short ngspice or Icarus case on those netlists, or measured in a
        the worst calibration error was 5.46%, against 0.88% at the nominal
        point.
      - major
-     - COMPARATOR_FIX
+     - A new comparator: a pfet_01v8_lvt pair of 48 um2 a side (L 2) in
+       moderate inversion on a 12 uA tail, large nfet_01v8_lvt diode loads,
+       and a differential copy stage whose PMOS mirror mismatch is divided by
+       the first stage's gain. The pair's well sits on its tail, so the
+       conducting side is bootstrapped while the ramp is low.
      - Row ``comparator_offset`` (sigma of 30 samples at tt, at most 4 mV).
        Row ``calibrated_mismatch`` (power-up in 30 samples at tt, each within
        6%).
@@ -189,11 +193,13 @@ Departures from the plan
 
 - The code bus is six ports, CODE5 to CODE0, because ngspice reads brackets in
   a node name as a vector index.
-- BIAS is the PD5 line of lntc5. The comparator's tail is made of copies of the
-  lntc5 PMOS unit, so it needs no bias branch of its own.
-- The power-up bench stops at 100 us. DONE rises 68 clocks after the reset
-  release at 12 us, so IOUT and the supply current are averaged from 5 to 15 us
-  after DONE. A longer run adds nothing but CPU time.
+- BIAS is the PD5 line of lntc5. The comparator's tail is mirrored from two
+  lntc5 PMOS units on BIAS, so the load on BIAS does not follow the
+  comparator's current.
+- The power-up bench stops at 145 us. DONE rises 68 clocks after the reset
+  release at 12 us. The bench finds when IOUT has settled within 0.1% of its
+  value 55 to 60 us after DONE, and averages IOUT and the supply current over
+  the 10 us that follow.
 - The trim mirror steers each binary group either to IOUT or to VSS through
   its own pair of cascodes, instead of switching the group off. The mirror
   units then never change state, so a code change does not disturb the gate
@@ -208,14 +214,20 @@ Departures from the plan
   17 um2, limited by the model's 20 um length bin) still tracks across
   corners. The lntc4 loop gain is 0.55 instead of 0.65, as the bow match set
   it.
-- The comparator's tail is 17 lntc5 PMOS units on BIAS (2.8 uA at tt) and the
-  comparator takes about 4 uA after the crossing, above the 1.5 uA of the
-  plan. A one-unit tail gave 40 ns of delay. The comparator is off after
-  calibration, so the supply-current row does not see it.
-- The comparator's random offset is about 11 mV (sigma of 12 tt_mm samples,
-  a block run outside CI), which moves the calibration by about 1.8% per
-  sigma. No locked row runs the calibration under mismatch, so this is an
-  open risk for the closing of the mismatch.
+- The comparator takes 14 to 34 uA while it is enabled (23 uA at tt), far
+  above the 1.5 uA of the plan. Its 12 uA tail sets the delay at ff_hot,
+  where BIAS is lowest. The comparator is enabled only during calibration,
+  so the supply-current row does not see it.
+- The comparator trips about 6 mV early at tt, on purpose. Its PMOS mirror's
+  output side is 10% wider, so the early trip cancels most of its delay on
+  the 0.3 V/us ramp.
+- The core is drawn as one cell, iref_core, and its ports are VDD, VSS,
+  IDIFF, BIAS, PG5, PD4 and PG4. iref_analog joins PG5 to BIAS and PG4 to
+  PD4, so the loop bench breaks each loop outside the drawn cell. The three
+  leaves carry no estimated wire loads, since the extraction gives their
+  wiring.
+- The lntc5 driver is 0.835 um wide, the nearest width on the 5 nm grid to
+  the 0.837 um of the first circuit.
 - Every bench runs with raised DC iteration limits (itl1 1000, itl2 500). With
   the defaults one point of the temperature sweep at -17 C stopped on a wrong
   solution 3% off the curve, and the sweep carried on.

@@ -216,3 +216,65 @@ Temperature row moved by the drawn widths
   Fix: the driver is 0.835 um in both the schematic and the layout, which
   puts the extracted figure within 0.04 point of the schematic.
 
+Comparator for calibration under mismatch
+-----------------------------------------
+
+Input pair over the offset limit on its own
+  Symptom: 40 samples of the first comparator's pair (pfet_01v8_lvt W 16,
+  L 0.5) gave 4.6 to 5.0 mV sigma, above the 4 mV limit before any load.
+  Cause: pfet_01v8_lvt matches about 2.5 times worse than nfet_01v8_lvt for
+  the same area.
+  Fix: a pair of 48 um2 a side at L 2, whose gate charge is bootstrapped by
+  the tail while the ramp is low.
+
+NMOS pair broke the specification
+  Symptom: a first redesign with an nfet_01v8_lvt pair in an isolated p-well
+  reached 3.2 mV sigma.
+  Cause: the specification asks for a PMOS-input pair.
+  Fix: the design was dropped for the PMOS pair above.
+
+Offset read low outside signoff
+  Symptom: one design read 3.0 mV sigma in plain ngspice and 4.04 mV under
+  signoff.
+  Cause: signoff's ``.spiceinit`` sets ``ngbehavior=hsa``, under which the
+  kit's mismatch draw is about 30% larger.
+  Fix: offsets are judged only in runs with the same ``.spiceinit``.
+
+Ramp loaded by the pair in triode
+  Symptom: crossing_pct was 0.83% at tt with a 40 um2 pair on nfet_01v8
+  diode loads.
+  Cause: the loads held DA at 0.85 V, level with TAIL, so the ramp-side device
+  stayed in triode until the ramp reached about 0.45 V, and its channel
+  charge came from the ramp.
+  Fix: nfet_01v8_lvt loads at W/L 4 (DA near 0.5 V) and a pair at W/L 12,
+  which gives 0.22% at tt and 0.44% at ff_hot.
+
+Slow first stage
+  Symptom: 49 ns of delay.
+  Cause: four copies and a four-unit PMOS mirror put about 0.5 pF on DA and
+  PX.
+  Fix: small copies, a three-unit W 2, L 2 mirror and a 12 uA tail.
+
+Single-ended second stage
+  Symptom: 38 to 65 ns of delay across the corners, and a lead set by source
+  units that moved by 23 ns between corners.
+  Fix: a differential copy stage with a PMOS mirror, 14 to 19 ns.
+
+Offset from small loads
+  Symptom: 4.4 mV sigma with lvt loads of W 4, L 1.
+  Cause: the 4 um2 load units sat in moderate inversion, with a gm/Id close
+  to the pair's.
+  Fix: 9 um2 load units and a three-unit mirror.
+
+Tail out of saturation at ss_cold
+  Symptom: headroom_comparator read -73.6 mV.
+  Cause: tail units of W 1, L 8 needed 0.31 V of saturation voltage with only
+  0.24 V left.
+  Fix: W 4, L 4 units.
+
+Offset sweep missed its trip point
+  Symptom: ``measure trip ... out of interval`` in 3 of 30 samples.
+  Cause: the coarse sweep of +-20 mV did not reach every sample's offset.
+  Fix: a coarse sweep over +-60 mV and a fine sweep of +-2.5 mV around its
+  crossing.
+
