@@ -112,14 +112,20 @@ let attached = $attached
 let crossing_pct = abs((attached - release) / (detached - release) - 1) * 100
 set crossing_pct = "$&crossing_pct"
 
-* input-referred offset from a DC sweep of the comparator input, coarse then fine
+* input-referred offset from a DC sweep of the comparator input, in three passes
+* The first pass spans 10 sigma of offset, so that no sample falls outside it.
+* Each DC point takes about half a second with the extracted core, so the
+* passes narrow down to 50 uV in 85 points.
 alterparam sweep_link = 1m
 reset
-* The coarse sweep spans 10 sigma of offset, so that no sample falls outside it.
-dc vsweep 0.54 0.66 2m
+dc vsweep 0.54 0.66 10m
 meas dc coarse when v(CMP)=half rise=1
-let start = coarse - 2.5m
-let stop = coarse + 2.5m
+let start = coarse - 10m
+let stop = coarse + 10m
+dc vsweep $&start $&stop 500u
+meas dc middle when v(CMP)=half rise=1
+let start = middle - 750u
+let stop = middle + 750u
 dc vsweep $&start $&stop 50u
 meas dc trip when v(CMP)=half rise=1
 let offset_mv = (trip - 0.6) * 1e3
