@@ -18,71 +18,128 @@ output follows the capacitor that sets the gm-C corners of the front end.
    | I1    |    | I2 +  +--+     | trim_mirror |
    |       |    | start |  |     | 48+code     | IRAMP      +---------+
    +---+---+    +---+---+  v     | units of    +-----+----->| ramp    |
-       | NG4    PD5 |  +------------+ Id/20    |     |      | 16.7 pF |
+       | NG4   BIAS |  +------------+ Id/20    |     |      | 16.7 pF |
        +------------+->| subtracter |<-IDIFF---+     |      +----+----+
-                       +------------+  +-------+-----+      RAMP |
-                                          ^ CODE5..0             v
+     \___ iref_core ___+------------+  +-------+-----+      RAMP |
+          (drawn)                         ^ CODE5..0             v
    CLK ---> +----------------+ CODE       |  CAL_EN     +------------+
    RST_N -> | SAR (d_cosim)  +------------+-------------> comparator |<-- VREF 0.6 V
-   DONE <---+                |<----------- CMP ---------+            |
+   DONE <---+                |<----------- CMP ---------+  (BIAS)    |
             +----------------+ RAMP_RST -> ramp          +------------+
 ```
 
+The two sources and the subtracter are drawn in Magic as one cell, iref_core,
+and every bench that holds the core simulates its extracted netlist. The trim
+mirror, the ramp and the comparator are schematics with estimated wire loads.
+
 ## Results
 
-Every figure below comes from the schematic netlists (xschem cells with
-junction areas and estimated wire loads, hand-written SPICE above them), in
-the run of `signoff run signoff/iref.toml` made by `.ci/run` on a clean clone
-of this revision. No block is drawn yet, so no figure comes from an extracted
-layout, and no real-number model exists yet. Corners: tt (1.8 V, 27 C),
-ss_cold (ss, 1.62 V, -20 C, MIM capacitance high) and ff_hot (ff, 1.98 V,
-85 C, MIM capacitance low). The calibration rows run at 27 C at each corner's
-process and supply.
+The figures below come from the run of `signoff run signoff/iref.toml` and
+`signoff run signoff/iref_core.toml` made by `.ci/run` on a clean clone of
+commit 67c04c4 with an empty HOME (run CI-67c04c4). The Core column says
+whether a row's bench holds the extracted layout of iref_core or no core at
+all. The trim mirror, ramp and comparator are schematics in every row, so
+signoff labels each row "met on the schematic" and lists those three cells
+under the table. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM
+capacitance high) and ff_hot (ff, 1.98 V, 85 C, MIM capacitance low). The
+calibration rows run at 27 C at each corner's process and supply.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| calibrated: output after calibration at 27 C, against C x 0.6 V / 2 us | 6% | 0.88% | 0.12% | 0.11% | met |
-| calibrated_tt | 6% | 0.88% | | | met |
-| done_cycles: clocks from a 10 us supply ramp to DONE | 300 | 79.5 | 79.5 | 79.5 | met |
-| supply_current after calibration, output included | 45 uA | 22.9 uA | | | met |
-| temperature: output change from its 27 C value, -20 to 85 C, codes 0, 32, 63 | 5% | 2.01% | 2.92% | 1.56% | met |
-| temperature_mismatch: 30 fixed-seed samples at tt, worst sample | 7% | 5.46% | | | met |
-| temperature_stretch | 2.5% | 2.01% | | | met (stretch) |
-| supply: output change over 1.62 to 1.98 V, code 32 | 2% | 0.12% | 0.06% | 0.20% | met |
-| supply_noise: half-period shift under a 100 mV, 20 MHz square wave, at the calibrated code | 3% | 0.40% | 0.36% | 0.39% | met |
-| loop_lntc4: largest loop-gain magnitude, 1 Hz to 10 GHz | 0.8 | 0.546 | 0.544 | 0.568 | met |
-| loop_lntc5 | 0.8 | 0.363 | 0.320 | 0.428 | met |
-| start_lntc4: settling after a 10 us / 1 ms supply ramp | 20 us | 2.6 / 0 us | 4.5 / 0 us | 1.5 / 0 us | met |
-| start_lntc5 | 20 us | 2.0 / 0 us | 3.9 / 0 us | 2.1 / 0 us | met |
-| model_agreement | 2% | | | | not built (pending) |
-| logic_bench, logic_reset | 0 | | | | not built (pending) |
-| flow_setup, flow_hold, flow_violations | 0 | | | | not built (pending) |
+| Row | Limit | Core | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|---|
+| calibrated: output after calibration at 27 C, against C x 0.6 V / 2 us | 6% | extracted | 0.90% | 1.09% | 0.46% | met |
+| calibrated_tt | 6% | extracted | 0.90% | | | met |
+| calibrated_mismatch: 30 fixed-seed samples at tt and 27 C, worst sample | 6% | extracted | 2.08% (sample 17) | | | met |
+| done_cycles: clocks from a 10 us supply ramp to DONE | 300 | extracted | 79.5 | 79.5 | 79.5 | met |
+| settle_us: time after DONE until IOUT holds within 0.1% | 10 us | extracted | 5.3 us | 4.7 us | 6.1 us | met |
+| supply_current after calibration, output included | 45 uA | extracted | 22.9 uA | | | met |
+| temperature: output change from its 27 C value, -20 to 85 C, codes 0, 32, 63 | 5% | extracted | 2.06% | 2.86% | 1.69% | met |
+| temperature_mismatch: 30 fixed-seed samples at tt, worst sample | 7% | extracted | 5.36% (sample 11) | | | met |
+| temperature_stretch | 2.5% | extracted | 2.06% | | | met (stretch) |
+| supply: output change over 1.62 to 1.98 V, code 32 | 2% | extracted | 0.116% | 0.066% | 0.193% | met |
+| supply_noise: half-period shift under a 100 mV, 20 MHz square wave, at the calibrated code | 3% | extracted | 0.34% | 0.38% | 0.29% | met |
+| loop_lntc4: largest loop-gain magnitude, 1 Hz to 10 GHz | 0.8 | extracted | 0.546 | 0.544 | 0.568 | met |
+| loop_lntc5 | 0.8 | extracted | 0.363 | 0.320 | 0.428 | met |
+| start_lntc4: settling after a 10 us / 1 ms supply ramp | 20 us | extracted | 2.2 / 0 us | 4.1 / 0 us | 0.9 / 0 us | met |
+| start_lntc5 | 20 us | extracted | 1.6 / 0 us | 3.3 / 0 us | 1.3 / 0 us | met |
+| headroom_core: smallest saturation margin | 0 mV | extracted | 57.8 mV | 69.0 mV | 41.3 mV | met |
+| headroom_trim | 0 mV | extracted | 94.2 mV | 79.0 mV | 56.5 mV | met |
+| headroom_comparator | 0 mV | extracted | 138.5 mV | 109.5 mV | 55.1 mV | met |
+| final_code: code reached at 27 C | 4 to 59 | extracted | 24 | 40 | 10 | met |
+| comparator_offset: random offset, sigma of 30 samples at tt | 4 mV | none | 2.96 mV | | | met |
+| comparator_delay: ramp crossing VREF to CMP, 0.3 V/us | 25 ns | none | 13.4 ns | 14.8 ns | 18.0 ns | met |
+| comparator_crossing: change in the ramp's crossing time from the comparator's load | 0.5% | none | 0.23% | 0.16% | 0.45% | met |
+| ramp_pedestal: ramp start while the switch carries IRAMP | 0.25% | none | 0.094% | 0.111% | 0.084% | met |
+| ramp_leakage: off leakage of the ramp node at 0.6 V | 10 nA | none | 0.002 nA | 0.001 nA | 0.144 nA | met |
+| model_agreement | 2% | | | | | not built (pending) |
+| logic_bench, logic_reset | 0 | | | | | not built (pending) |
+| flow_setup, flow_hold, flow_violations | 0 | | | | | not built (pending) |
 
-Rows of the project's own:
+The rows from calibrated_mismatch, settle_us, headroom_* and comparator_* on,
+and final_code, are the project's own. The others are the specification's.
+The design aims beyond two of them: temperature_mismatch at most 5% is not
+reached (worst sample 5.36%), and calibrated_mismatch at most 3% is (worst
+sample 2.08%).
+
+The core's own configuration, signoff/iref_core.toml, ends in SIGNOFF PASS in
+the same run: DRC clean, LVS matched, capacitance extracted, and the row below
+on the extracted cell.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| ramp_pedestal: ramp start while the switch carries IRAMP | 0.25% | 0.094% | 0.111% | 0.084% |
-| ramp_leakage: off leakage of the ramp node at 0.6 V | 10 nA | 0.002 nA | 0.001 nA | 0.144 nA |
-| headroom_core: smallest saturation margin | 0 mV | 57.8 mV | 69.0 mV | 41.4 mV |
-| headroom_trim | 0 mV | 94.2 mV | 78.9 mV | 56.4 mV |
-| headroom_comparator | 0 mV | 200.9 mV | 275.9 mV | 88.3 mV |
-| final_code: code reached at 27 C | 4 to 59 | 24 | 39 | 10 |
+| core_supply: change in the core's output into the trim mirror's input over 1.62 to 1.98 V | 2% | 0.020% | 0.114% | 0.085% |
 
 Other figures of the same run:
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| untrimmed output at code 32 and 27 C (tempco) | 5.62 uA | 5.19 uA | 6.12 uA |
+| untrimmed output at code 32 and 27 C (tempco) | 5.62 uA | 5.18 uA | 6.14 uA |
 | ramp capacitance measured by powerup | 16.72 pF | 18.76 pF | 14.79 pF |
-| output after calibration at 27 C | 5.06 uA | 5.64 uA | 4.44 uA |
-| code used by psr | 23 | 36 | 10 |
+| output after calibration at 27 C | 5.06 uA | 5.69 uA | 4.46 uA |
+| comparator offset, mean of 30 samples at tt | -6.9 mV | | |
 
-The untrimmed output spans -7.7% to +8.8% of its typical value across the
-corners, well inside the trim range. The comparator's random offset (about
-11 mV sigma, from 12 tt_mm samples of the comparator alone, outside CI) is
-not covered by any row yet, and can move the calibration by about 1.8% per
-sigma.
+### Schematic against extracted layout
+
+`signoff sim --schematic` runs the same benches with the core's schematic in
+place of its extracted netlist (run at the same commit into
+build/signoff/schem, the core leaves without wire loads). The rows that move
+by more than 0.3 point from schematic to layout:
+
+| Row | Corner | Schematic | Extracted |
+|---|---|---|---|
+| calibrated | tt | 0.01% | 0.90% |
+| calibrated | ss_cold | 0.70% | 1.09% |
+| temperature | ss_cold | 3.21% | 2.86% |
+| supply_noise | tt | 0.52% | 0.34% |
+
+The calibrated row at tt moves by one code step (23 on the schematic, 24 on
+the layout), which is 1.4% of output. Start-up from the 10 us ramp is about
+0.9 us faster on the layout. Every other row moves by less than 0.3 point.
+
+### Corner crossings
+
+`make crossings` runs each block's shortest bench at six pairings of process,
+supply, temperature and capacitor that the locked corners leave out, with the
+extracted core (run on 5c40170, recorded in doc/crossings.rst). Every row is
+met at every crossing but two, both in the comparator and both on the pending
+list: comparator_delay is 25.13 ns at ff hot with 1.62 V, and
+comparator_crossing is 0.561% at fs.
+
+## The drawn core
+
+![iref_core](doc/iref_core.png)
+
+`layout/iref_core.tcl` draws iref_core in Magic from the kit's devices in
+twelve rows, each with a dummy at each end. Five NMOS rows hold the small
+NMOS of all three leaves, the lntc5 diode stack, and the NG array, where the
+lntc4 diode units and the subtracter's ten I1 copies sit in common centroid
+over three rows. Seven PMOS rows under one n-well hold the lntc4 mirror pair
+and its cascodes, the small PMOS, and the PMOS unit array, where the lntc5
+mirror units and the subtracter's eleven I2 copies sit in common centroid over
+five rows. The source and drain stubs drop into metal 2 tracks in the channels
+between the rows, and a net that leaves its channel climbs on a metal 3 column
+at the left or right edge. The cell is 124.9 um x 161.3 um (20,161 um2), and
+its extracted wiring capacitance is 2,367 fF in all. `layout/render.py` plots
+the GDS with KLayout's Python module (`make layout-png`).
 
 ## Blocks
 
@@ -91,11 +148,11 @@ sigma.
 | lntc4 | xschem (generated by `xschem/core_cells.py`) | VDD VSS PD PG NG KICK | four-transistor LNTC source, cascoded, I1 about 3.2 uA |
 | lntc5 | xschem (generated by `xschem/core_cells.py`) | VDD VSS PD PG NG KICK | five-transistor LNTC source with the start-up of both sources, cascoded, I2 about 1.65 uA |
 | subtracter | xschem (generated by `xschem/core_cells.py`) | VDD VSS NG4 PD5 IDIFF | sinks 10 lntc4 units, sources 11 lntc5 units (N = 1.1), both cascoded |
+| iref_core | SPICE, hand-written; drawn by `layout/iref_core.tcl` | VDD VSS IDIFF BIAS PG5 PD4 PG4 | the two sources and the subtracter, with both loops open at PG5 and PG4 |
 | trim_mirror | xschem (generated by `xschem/trim_mirror.py`) | VDD VSS IDIFF CODE5..CODE0 CAL_EN IOUT IRAMP | 20-unit input diode, two arrays of 48 + code units with steered cascodes |
 | ramp | xschem, hand-drawn | VDD VSS RAMP RAMP_RST | ten 1.67 pF cap_mim_m3_1 squares and the NMOS reset switch |
-| comparator | xschem, hand-drawn | VDD VSS INP INN CAL_EN BIAS CMP | PMOS-input pair, push-pull output, enable |
-| iref_core | SPICE, hand-written | VDD VSS IDIFF BIAS | the two sources and the subtracter |
-| iref_analog | SPICE, hand-written | VDD VSS CODE5..CODE0 CAL_EN RAMP_RST VREF IOUT CMP | core, trim mirror, ramp and comparator |
+| comparator | xschem, hand-drawn | VDD VSS INP INN CAL_EN BIAS CMP | PMOS-input pair with lvt diode loads and cross-coupling, 12 uA tail mirrored from two lntc5 units on BIAS, differential copy stage, enable |
+| iref_analog | SPICE, hand-written | VDD VSS CODE5..CODE0 CAL_EN RAMP_RST VREF IOUT CMP | core with both loops closed, trim mirror, ramp and comparator |
 | iref_top | SPICE, hand-written | VDD VSS CLK RST_N VREF IOUT DONE | iref_analog with the SAR in d_cosim |
 | iref_sar | SystemVerilog | clk rst_n cmp code[5:0] ramp_rst cal_en done | trim search |
 
@@ -103,7 +160,8 @@ The code bus is six ports (CODE5 is the MSB), because ngspice reads brackets in
 a node name as a vector index. Every digital input of a leaf cell enters
 through a transistor inverter on VDD. The generated schematics are written by
 the scripts beside them, and `make check` fails if a schematic differs from
-its generator's output.
+its generator's output. The comparator draws 14 to 34 uA while CAL_EN is high
+(23 uA at tt) and nothing once DONE has risen.
 
 ## Calibration
 
@@ -112,8 +170,9 @@ that the comparator and the ramp copy settle. Each of the six bits then takes
 6 clocks: the trial bit is set with RAMP_RST high, RAMP_RST is released at
 edge 2, CMP is captured at edge 4 through a two-stage synchroniser, and the bit
 is cleared at edge 6 if the ramp had crossed 0.6 V. DONE rises 68 clocks after
-the reset release, with CAL_EN low, RAMP_RST high and the code held. RST_N low
-restarts the search at any time.
+the reset release, with CAL_EN low, RAMP_RST high and the code held. IOUT
+settles within 0.1% at most 6.1 us after DONE (settle_us). RST_N low restarts
+the search at any time.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -126,11 +185,12 @@ restarts the search at any time.
 ## Using it
 
 You need the tools that `.ci/run` checks for (ngspice, xschem, Icarus
-Verilog, Python 3, make) and SKY130 under `PDK_ROOT` (default `/opt/pdk`).
-The project also needs `signoff`, the sign-off command that runs the benches
-at every corner and holds each figure to the specification. Only a run whose
-last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failure stands on the pending list, `signoff/pending`, which CI prints.
+Verilog, Magic, Netgen, KLayout, Python 3, make) and SKY130 under `PDK_ROOT`
+(default `/opt/pdk`). The project also needs `signoff`, the sign-off command
+that draws and extracts the core, runs the benches at every corner and holds
+each figure to the specification. Only a run whose last line reads SIGNOFF
+PASS is signed off. SIGNOFF OPEN means that every failure stands on the
+pending list, `signoff/pending`, which CI prints.
 
 Run the power-up calibration at typical and print its figures:
 
@@ -143,7 +203,16 @@ configuration in `signoff/`):
     make check
 
 CI runs `bash .ci/run`, which installs what is missing and then runs
-`make check`.
+`make check`. It takes about 25 minutes on 8 cores.
+
+Other targets:
+
+| Target | Does |
+|---|---|
+| `make layout` | draws iref_core into build/layout |
+| `make layout-png` | renders doc/iref_core.png from the GDS that signoff writes |
+| `make crossings` | runs the shortest benches at the six corner crossings (outside CI, about 16 minutes), recorded in records/crossings.txt |
+| `make sweeps` | sweeps I1, N x I2 and Id against temperature at the three corners (outside CI), recorded in records/source_*.csv |
 
 ## Benches
 
@@ -154,17 +223,32 @@ comes through 0.5 Ohm.
 
 | Bench | Holds | Prints |
 |---|---|---|
-| powerup | iref_top from a 10 us supply ramp, RST_N released 2 us after it | error_pct, done_cycles, idd_ua, iout_ua, cap_pf, code |
+| powerup | iref_top from a 10 us supply ramp, RST_N released 2 us after it | error_pct, done_cycles, idd_ua, iout_ua, cap_pf, code, settle_us |
 | tempco | iref_analog at codes 0, 32 and 63, DC sweep -20 to 85 C | variation_pct, untrimmed_ua |
 | supply | iref_analog at code 32, DC sweep 1.62 to 1.98 V | variation_pct |
 | psr | iref_analog at the code that calibration reaches at the corner, 100 mV square wave at 20 MHz | shift_pct, psr_code |
-| loop | lntc4 and lntc5 with each loop broken between PD and PG | lntc4_gain, lntc5_gain |
+| loop | iref_core with each loop broken between PD and PG outside the cell | lntc4_gain, lntc5_gain |
 | startup | iref_core from a supply ramp of 10 us and 1 ms | lntc4_us, lntc5_us |
 | ramp | two ramp cells, one with its switch on carrying the current that charges it at 0.3 V/us, one off and held at 0.6 V | pedestal_pct, leakage_na, cap_pf, ron_ohm |
 | headroom | iref_analog with the ramp held at 0.6 V, operating point | core_mv, trim_mv, comparator_mv |
+| comparator | the comparator on its real BIAS from iref_core, driven by the ramp at the calibrated code | offset_mv, delay_ns, crossing_pct |
+| core | iref_core into the trim mirror's input stage (signoff/iref_core.toml) | supply_pct |
+| sweeps | iref_core loaded as in iref_analog, DC sweep -20 to 85 C (make sweeps only) | I1, N x I2 and Id, their slope and bow |
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that signoff applies to a copy of
+the project. Its row must then fail.
+
+| Fault | Patch | Slip | Caught by (run CI-67c04c4) |
+|---|---|---|---|
+| fault_circuit | ramp_switch_narrow.patch | the ramp's reset switch entered at W 0.84 um in place of 8 um | ramp_pedestal, 0.97 to 1.49% against 0.25% |
+| fault_layout | ng_unit_wrong_drain.patch | one I1 copy unit of an NG row drawn as an lntc4 diode unit | LVS of iref_core (device widths 25.3 and 20.7 um against 23 um) |
 
 ## Documents
 
-- `doc/design_review.rst` holds the design review of the plan and the
-  departures from it.
+- `doc/design_review.rst` holds the design review of the plan, its later
+  cases, and the departures from the plan.
 - `doc/failures.rst` holds the design failures met on the way.
+- `doc/crossings.rst` records the corner crossings.
+- `doc/sweeps.rst` records the temperature sweeps of each source alone.
