@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps datasheet check sar-test unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -126,6 +126,12 @@ sweeps: netlists lvs sar
 		{ echo "# written by make sweeps (benches/sweeps.py) from the schematic, commit $$revision"; \
 		  cat build/sweeps/record/$$name.csv; } > records/source_$$name.csv; \
 	done
+
+# Draw the datasheet curves from fresh runs of the benches
+# matplotlib is installed from the registry into a virtual environment in build/.
+datasheet: all
+	@test -x build/plotenv/bin/python || { python3 -m venv build/plotenv && build/plotenv/bin/pip install --quiet matplotlib; }
+	build/plotenv/bin/python doc/datasheet_plots.py
 
 # Run every check
 check: all sar-test unit-test generated-test

@@ -9,6 +9,10 @@
 .param reset_release=12u
 .param stop_time=145u
 
+* plot=1 writes the calibration waveforms for the datasheet
+.param plot=0
+.csparam plot={plot}
+
 * supply, 10 us ramp through 0.5 Ohm
 vsupply supply 0 pwl(0 0 {ramp_end} {vdd})
 rsupply supply VDD 0.5
@@ -35,7 +39,15 @@ icharge 0 twin pwl(0 0 20u 0 20.001u 5u 22.001u 5u 22.002u 0)
 
 .control
 save v(DONE) v(twin) i(vsense) i(vsupply) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+if plot > 0
+  save v(xdut.x1.ramp) v(CLK) v(RST_N)
+end
 tran 10n 145u 0 20n
+if plot > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata powerup.dat v(xdut.x1.ramp) v(DONE) v(RST_N) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0) i(vsense)
+end
 meas tran twin_start find v(twin) at=19.9u
 meas tran twin_end find v(twin) at=22.5u
 let capacitance = 5e-6 * 2e-6 / (twin_end - twin_start)

@@ -6,6 +6,10 @@
 
 * supply with a 100 mV square wave after a quiet interval, centred on vdd
 .param quiet_end=2u
+* plot=1 writes the waveform for the datasheet
+.param plot=0
+.csparam plot={plot}
+
 vsupply supply 0 {vdd}
 vsquare square supply pulse(0 0.1 {quiet_end} 1n 1n 24n 50n)
 vcentre centred square pulse(0 -0.05 {quiet_end} 1n 1n 10 20)
@@ -56,6 +60,11 @@ reset
 * quiet average, then each half period
 tran 0.5n 3u 0 0.5n
 meas tran quiet avg i(vsense) from=1.5u to=2u
+if plot > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psr.dat i(vsense) v(VDD)
+end
 let shift_pct = 0
 let index = 0
 while index < 40

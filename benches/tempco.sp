@@ -4,6 +4,10 @@
 .include ../spice/iref_analog.spice
 
 * supply through 0.5 Ohm
+* plot=1 writes the code 32 curve for the datasheet
+.param plot=0
+.csparam plot={plot}
+
 vsupply supply 0 {vdd}
 rsupply supply VDD 0.5
 
@@ -43,6 +47,11 @@ reset
 dc temp -20 85 1
 meas dc current_32 find i(vsense) at=27
 let drift_32_pct = vecmax(abs(i(vsense) / current_32 - 1)) * 100
+if plot > 0
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tempco.dat i(vsense)
+end
 
 * worst of the three codes
 let drift_0_pct = $drift_0
