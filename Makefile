@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps check sar-test logic unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -73,6 +73,10 @@ build/sar/tb_iref_sar.vvp: rtl/iref_sar.sv tests/tb_iref_sar.sv
 # Run the directed test of the SAR
 sar-test: build/sar/tb_iref_sar.vvp
 	vvp -n $<
+
+# Run the logic testbench and the reset test of the SAR
+logic:
+	bash tests/logic.sh
 
 # Check that each generated schematic matches its generator
 generated-test:

@@ -185,8 +185,8 @@ was run as a short ngspice or Icarus case on those netlists, or measured in a
      - minor
      - The testbench is to predict the code from its own ramp and comparator
        models and require exactly that code.
-     - Not built yet: the logic testbench around the model is on the pending
-       list (``model_testbench``).
+     - Row ``logic_bench``. Its case of 100.49 units with +6 mV and 25 ns
+       must end on code 54.
 
 Departures from the plan
 ------------------------

@@ -136,6 +136,10 @@ Run the power-up calibration at typical and print its figures:
 
     make powerup
 
+Run the logic testbench and the reset test of the SAR in Icarus:
+
+    make logic
+
 Build everything and pass the tests (the SAR's directed test, the tests of
 the measurement scripts, the generated schematics, and `signoff run` on each
 configuration in `signoff/`):
@@ -168,3 +172,4 @@ comes through 0.5 Ohm.
 - `doc/design_review.rst` holds the design review of the plan and the
   departures from it.
 - `doc/failures.rst` holds the design failures met on the way.
+- `doc/logic.rst` holds the logic testbench and the reset test of the SAR.
