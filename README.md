@@ -196,6 +196,10 @@ Run the power-up calibration at typical and print its figures:
 
     make powerup
 
+Run the logic testbench and the reset test of the SAR in Icarus:
+
+    make logic
+
 Build everything and pass the tests (the SAR's directed test, the tests of
 the measurement scripts, the generated schematics, and `signoff run` on each
 configuration in `signoff/`):
@@ -252,3 +256,4 @@ the project. Its row must then fail.
 - `doc/failures.rst` holds the design failures met on the way.
 - `doc/crossings.rst` records the corner crossings.
 - `doc/sweeps.rst` records the temperature sweeps of each source alone.
+- `doc/logic.rst` holds the logic testbench and the reset test of the SAR.
