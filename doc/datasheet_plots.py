@@ -80,11 +80,11 @@ def plot_temperature(plt, spec):
 
 
 def plot_calibration(plt, spec):
-    data = read_dat(one_file(os.path.join(spec, "powerup", "tt*", "powerup.dat")))
+    data = read_dat(one_file(os.path.join(spec, "powerup", "tt*temp_27*", "powerup.dat")))
     time_us = [value * 1e6 for value in data["time"]]
     bits = ["v(xdut.code5)", "v(xdut.code4)", "v(xdut.code3)",
             "v(xdut.code2)", "v(xdut.code1)", "v(xdut.code0)"]
-    high = max(data["v(done)"]) / 2
+    high = max(data["v(DONE)"]) / 2
     codes = [sum(32 >> index for index, bit in enumerate(bits) if data[bit][point] > high)
              for point in range(len(time_us))]
     figure, (ramp_axis, code_axis) = plt.subplots(2, 1, figsize=(6, 4.2), sharex=True)
@@ -93,7 +93,7 @@ def plot_calibration(plt, spec):
     ramp_axis.set_ylabel("RAMP (V)")
     ramp_axis.grid(True, alpha=0.3)
     code_axis.step(time_us, codes, where="post", color="tab:orange")
-    code_axis.plot(time_us, [value / high * 16 for value in data["v(done)"]],
+    code_axis.plot(time_us, [value / high * 16 for value in data["v(DONE)"]],
                    color="grey", linewidth=0.8, label="DONE")
     code_axis.set_ylabel("Code")
     code_axis.set_xlabel("Time (us)")
@@ -108,10 +108,14 @@ def plot_supply(plt, spec):
     figure, axis = plt.subplots(figsize=(6, 3.4))
     for corner in CORNERS:
         data = read_dat(one_file(os.path.join(spec, "supply", f"{corner}*", "supply.dat")))
-        axis.plot(data["v-sweep"], [value * 1e6 for value in data["i(vsense)"]],
-                  color=COLOURS[corner], label=corner)
+        supplies = data["v-sweep"]
+        current = data["i(vsense)"]
+        nominal = current[min(range(len(supplies)), key=lambda index: abs(supplies[index] - 1.8))]
+        axis.plot(supplies, [(value / nominal - 1) * 100 for value in current],
+                  color=COLOURS[corner], label=f"{corner}, {nominal * 1e6:.2f} uA at 1.8 V")
     axis.set_xlabel("VDD (V)")
-    axis.set_ylabel("IOUT at code 32 (uA)")
+    axis.set_ylabel("IOUT change from 1.8 V (%)")
+    axis.set_title("Code 32, at each corner's temperature", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
@@ -122,7 +126,7 @@ def plot_square_wave(plt, spec):
     data = read_dat(one_file(os.path.join(spec, "psr", "tt*", "psr.dat")))
     time_us = [value * 1e6 for value in data["time"]]
     figure, (supply_axis, output_axis) = plt.subplots(2, 1, figsize=(6, 4.0), sharex=True)
-    supply_axis.plot(time_us, data["v(vdd)"], color="grey", linewidth=0.8)
+    supply_axis.plot(time_us, data["v(VDD)"], color="grey", linewidth=0.8)
     supply_axis.set_ylabel("VDD (V)")
     supply_axis.grid(True, alpha=0.3)
     output_axis.plot(time_us, [value * 1e6 for value in data["i(vsense)"]],

@@ -1,0 +1,163 @@
+iref datasheet
+==============
+
+iref is a 5 uA master current reference for a wearable biopotential chip, in
+SKY130 on a 1.62 to 1.98 V supply from -20 to 85 C. Its core contains no
+resistor and no amplifier. Two self-biased sources give currents I1 and I2
+that both fall with temperature, and a subtracter forms Id = I1 - 1.1 x I2,
+in which the first-order temperature coefficients cancel. A cascoded 6-bit
+PMOS trim mirror scales Id to the output, IOUT = (48 + code) / 20 x Id, which
+spans -40% to +39% of its mid-code value in 1.25% steps.
+
+At power-up a successive-approximation search sets the code so that a copy of
+IOUT charges an on-chip 16.7 pF MIM capacitor to 0.6 V in two periods of the
+1 MHz clock. The output therefore follows the capacitor that sets the gm-C
+corners of the front end, and its absolute value moves with that capacitor's
+spread (about -11% to +12% across the corners). The comparator is off once
+calibration is done.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 15 70
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground, also the substrate tap of the core
+   * - CLK
+     - in
+     - 1 MHz calibration clock, needed only until DONE rises
+   * - RST_N
+     - in
+     - active-low reset. Its release starts calibration, and a low level
+       restarts it at any time
+   * - VREF
+     - in
+     - 0.6 V reference of the comparator, from a source of up to 1 kOhm
+   * - IOUT
+     - out
+     - output current, sourced into the load (a diode-connected NMOS in every
+       figure below)
+   * - DONE
+     - out
+     - high once calibration has finished and the code is held
+
+Power-up and calibration
+------------------------
+
+The core starts by itself from a supply ramp of 10 us or 1 ms, and both
+sources settle within 4.1 us of the ramp's end at every corner. Release RST_N
+once the supply is up (the benches release it 2 us after a 10 us ramp).
+
+After the release the search holds code 32 with the comparator enabled for 32
+clocks, so that the comparator and the ramp copy settle. Each of the six bits
+then takes six clocks: the trial bit is set with the ramp held in reset, the
+ramp is released at the second edge, the comparator is sampled through a
+two-stage synchroniser at the fourth edge, and the bit is cleared at the sixth
+edge if the ramp had crossed 0.6 V. DONE rises 68 clocks after the release
+(79.5 clocks after the start of a 10 us supply ramp), with the comparator off
+and the code held. IOUT is within 0.1% of its final value at most 6.1 us
+after DONE.
+
+.. figure:: datasheet_calibration.png
+
+   RAMP and the code during calibration at tt, from the power-up bench with
+   the extracted core.
+
+.. list-table:: Timing
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Parameter
+     - Limit
+     - Measured (tt / ss_cold / ff_hot)
+   * - clocks from the start of a 10 us supply ramp to DONE
+     - 300
+     - 79.5 / 79.5 / 79.5
+   * - settling of IOUT within 0.1% after DONE
+     - 10 us
+     - 5.3 / 4.7 / 6.1 us
+   * - start-up of lntc4 after a 10 us supply ramp
+     - 20 us
+     - 2.2 / 4.1 / 0.9 us
+   * - start-up of lntc5 after a 10 us supply ramp
+     - 20 us
+     - 1.6 / 3.3 / 1.3 us
+
+Electrical characteristics
+--------------------------
+
+RUN_NOTE
+
+Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM capacitance high)
+and ff_hot (ff, 1.98 V, 85 C, MIM capacitance low). Calibration runs at 27 C
+at each corner's process and supply. The Source column gives what the figure
+comes from: the extracted core (with the trim mirror, ramp and comparator as
+schematics), schematics alone, the model, or the logic.
+
+ELECTRICAL_TABLE
+
+Curves
+------
+
+.. figure:: datasheet_temperature.png
+
+   IOUT at code 32 against temperature at the three corners, on transistors
+   with the extracted core (solid) and from the real-number model (dashed).
+
+.. figure:: datasheet_supply.png
+
+   IOUT at code 32 against supply at the three corners, extracted core.
+
+.. figure:: datasheet_square_wave.png
+
+   IOUT at tt under a 100 mV, 20 MHz supply square wave with 1 ns edges,
+   at the calibrated code, extracted core. The row judges the average over
+   each half period, not the spikes at the supply's edges.
+
+.. figure:: datasheet_mismatch.png
+
+   Change of IOUT from its 27 C value at code 32 in the 30 fixed-seed
+   mismatch samples at tt, extracted core.
+
+Layout
+------
+
+.. figure:: iref_core.png
+
+   iref_core, the two sources and the subtracter, drawn in Magic. 124.9 um x
+   161.3 um (20,161 um2).
+
+The core is drawn as one cell with every matched array in common centroid and
+a dummy at each end of every row. Its extracted wiring capacitance is 2,367 fF
+in all. The trim mirror, the ramp capacitor (ten 1.67 pF cap_mim_m3_1 squares)
+and the comparator are not drawn yet, and their figures come from schematics
+with estimated wire loads.
+
+Integration notes
+-----------------
+
+- The comparator draws 14 to 34 uA (23 uA at tt) while calibration runs, and
+  nothing after DONE. The supply current of 22.9 uA at tt is taken after
+  calibration, output included.
+- The output is calibrated against the on-chip capacitor, so its absolute
+  value follows the capacitor's spread (4.46 uA at ff_hot, 5.69 uA at ss_cold
+  after calibration).
+- VREF must be 0.6 V. An error in VREF moves the calibrated output by the
+  same fraction.
+- The comparator trips about 7 mV early on average, on purpose, so that its
+  delay on the 0.3 V/us ramp is cancelled.
+- Every figure here comes from simulation in ngspice with the kit's models.
+  ngspice has no periodic noise analysis, and no noise figure is given.
+
+The figures name their runs. PNGs are drawn by ``doc/datasheet_plots.py``
+(``make datasheet``), which runs the benches afresh and stamps each plot with
+its bench and commit.
