@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar flow powerup crossings sweeps check sar-test unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -65,6 +65,10 @@ sar: build/sar/iref_sar_cosim.vvp
 build/sar/iref_sar_cosim.vvp: $(SAR_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $(SAR_SOURCES)
+
+# Harden the SAR through ORFS and time it at slow and fast
+flow:
+	bash flow/run.sh
 
 build/sar/tb_iref_sar.vvp: rtl/iref_sar.sv tests/tb_iref_sar.sv
 	@mkdir -p $(@D)
