@@ -143,8 +143,8 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/iref.toml flow --out
-build/flow_sim``. The whole bench took about 3 minutes on this machine with
-two threads.
+build/flow_sim`` on a clean checkout. The whole bench took about 3 minutes on
+this machine with two threads.
 
 .. list-table::
    :header-rows: 1
@@ -153,11 +153,11 @@ two threads.
      - slow
      - fast
    * - Setup slack
-     - 3.777 ns
-     - 4.580 ns
+     - 3.786 ns
+     - 4.583 ns
    * - Hold slack
-     - 0.691 ns
-     - 0.213 ns
+     - 0.689 ns
+     - 0.212 ns
    * - Max slew, capacitance, fanout violations
      - 0
      - 0
@@ -178,7 +178,7 @@ one hold buffer.
    * - Antenna violations
      - 0
    * - Cells, without taps and fill
-     - 117 (24 flip-flops, 14 port and repair buffers, 4 clock-tree cells)
+     - 117 (24 flip-flops, 14 port and repair buffers, 4 clock buffers)
    * - Tap cells
      - 30
    * - Cell area, taps included
@@ -186,5 +186,5 @@ one hold buffer.
    * - Die
      - 60 x 60 um (3600 um2), 57% of the core used
 
-ORFS's own final timing agreed with the extracted figures within 10 ps
-(3.787 ns setup, 0.211 ns hold).
+ORFS's own final timing agreed with the extracted figures within 11 ps
+(3.797 ns setup, 0.210 ns hold).
