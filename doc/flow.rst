@@ -56,8 +56,8 @@ Flow settings
      - the kit's fast corner, where hold binds
    * - ``HOLD_SLACK_MARGIN``, ``SETUP_SLACK_MARGIN``
      - 0.1 ns
-     - Repair overshoots, so small differences between the flow's estimate and
-       the extracted timing do not turn into misses.
+     - Repair aims 0.1 ns past zero, so that small differences between the
+       flow's estimate and the extracted timing do not turn into misses.
    * - ``SKIP_CTS_REPAIR_TIMING``, ``POST_CTS_TCL``
      - 1, ``flow/post_cts.tcl``
      - The port budgets count from the registers' mean clock arrival, which
