@@ -99,21 +99,22 @@ Other figures of the same run:
 
 ### Schematic against extracted layout
 
-`signoff sim --schematic` runs the same benches with the core's schematic in
-place of its extracted netlist (run at the same commit into
-build/signoff/schem, the core leaves without wire loads). The rows that move
-by more than 0.3 point from schematic to layout:
+The same benches were run with the core's schematic in place of its extracted
+netlist, at the three corners without the mismatch samples, on commit 67c04c4
+(`signoff sim signoff/iref.toml powerup tempco supply psr loop startup
+headroom --schematic --samples 0`). The rows that move by more than 0.3 point
+from schematic to layout:
 
 | Row | Corner | Schematic | Extracted |
 |---|---|---|---|
 | calibrated | tt | 0.01% | 0.90% |
 | calibrated | ss_cold | 0.70% | 1.09% |
 | temperature | ss_cold | 3.21% | 2.86% |
-| supply_noise | tt | 0.52% | 0.34% |
 
-The calibrated row at tt moves by one code step (23 on the schematic, 24 on
-the layout), which is 1.4% of output. Start-up from the 10 us ramp is about
-0.9 us faster on the layout. Every other row moves by less than 0.3 point.
+The calibrated row at tt and ss_cold moves by one code step (23 and 39 on the
+schematic, 24 and 40 on the layout), 1.4% and 1.1% of output. Start-up from
+the 10 us ramp is up to 0.9 us faster on the layout. supply_noise falls by
+0.08 to 0.22 point, and every other row moves by less than 0.2 point.
 
 ### Corner crossings
 
