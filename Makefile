@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar flow powerup crossings sweeps datasheet check sar-test logic unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar flow powerup crossings sweeps datasheet datasheet-table check sar-test logic unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -140,6 +140,12 @@ sweeps: netlists lvs sar
 datasheet: all
 	@test -x build/plotenv/bin/python || { python3 -m venv build/plotenv && build/plotenv/bin/pip install --quiet matplotlib; }
 	build/plotenv/bin/python doc/datasheet_plots.py
+
+# Write the datasheet's electrical table from the last signoff run
+# RUN names that run in the table, for example RUN="run CI-1234abc".
+datasheet-table:
+	@test -n "$(RUN)" || { echo "give RUN, the name of the run that made build/signoff/iref"; exit 1; }
+	python3 doc/datasheet_table.py build/signoff/iref/spec/values.csv "$(RUN)" doc/datasheet_table.rst
 
 # Run every check
 check: all sar-test unit-test generated-test
