@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar powerup crossings sweeps check sar-test unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar powerup model crossings sweeps check sar-test unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -89,6 +89,10 @@ unit-test:
 # Run the power-up calibration at typical
 powerup: all
 	signoff sim signoff/iref.toml powerup --corner tt
+
+# Check the real-number model against the transistors at typical
+model: netlists lvs layout
+	signoff sim signoff/iref.toml model --corner tt --out build/model
 
 # Run each block's shortest bench at the corner crossings
 # The comparator's own bench is run once benches/comparator.sp exists. Mismatch

@@ -162,6 +162,7 @@ comes through 0.5 Ohm.
 | startup | iref_core from a supply ramp of 10 us and 1 ms | lntc4_us, lntc5_us |
 | ramp | two ramp cells, one with its switch on carrying the current that charges it at 0.3 V/us, one off and held at 0.6 V | pedestal_pct, leakage_na, cap_pf, ron_ohm |
 | headroom | iref_analog with the ramp held at 0.6 V, operating point | core_mv, trim_mv, comparator_mv |
+| model | a script: the core (extracted) and the trim mirror at the corner give the real-number model's parameters, the model runs in Icarus and iref_analog on transistors at code 32, -20 to 85 C | error_pct, variation_pct, the parameters |
 
 ## Documents
 
