@@ -239,6 +239,7 @@ comes through 0.5 Ohm.
 | comparator | the comparator on its real BIAS from iref_core, driven by the ramp at the calibrated code | offset_mv, delay_ns, crossing_pct |
 | core | iref_core into the trim mirror's input stage (signoff/iref_core.toml) | supply_pct |
 | sweeps | iref_core loaded as in iref_analog, DC sweep -20 to 85 C (make sweeps only) | I1, N x I2 and Id, their slope and bow |
+| model | a script: the core (extracted) and the trim mirror at the corner give the real-number model's parameters, the model runs in Icarus and iref_analog on transistors at code 32, -20 to 85 C | error_pct, variation_pct, the parameters |
 
 ## Planted faults
 
