@@ -52,8 +52,8 @@ Plan review
      - major
      - The operating points match both slope and bow, and N is chosen by the
        smallest peak of a temperature sweep at all three corners.
-     - Row ``temperature`` at every corner. No recorded temperature sweep of
-       each source alone exists yet (listed as pending).
+     - Row ``temperature`` at every corner, and the temperature sweep of each
+       source alone (``make sweeps``).
    * - At ss the threshold step of lntc4 shrinks while I2 rises, so Id falls by
        about a third and the code runs out of range.
      - blocker
@@ -169,8 +169,10 @@ was run as a short ngspice or Icarus case on those netlists, or measured in a
        schematic together. A fault may instead sit in a block that stays
        schematic.
      - ``fault_circuit`` sits in the ramp, a schematic block, and is caught by
-       ``ramp_pedestal`` at every corner. The model fault is not built yet
-       (``fault_circuit_model`` on the pending list).
+       ``ramp_pedestal`` at every corner. ``fault_circuit_model`` wires one of
+       the subtracter's eleven lntc5 units as a dummy in the layout script and
+       the schematic together, so LVS still matches, N falls to about 1.02
+       and ``model_temperature`` fails.
    * - The supply-noise budget's gate-line terms were about 100 times too
        large. 15 fF more from NG4 to VDD moved the half-period shift by less
        than 0.01 point, because the trim mirror's loaded IDIFF line filters the
