@@ -428,3 +428,121 @@ What was not run
   them is drawn yet.
 - sf and fs at the ends of the supply and temperature ranges, or with the
   passives away from typical.
+
+Comparator mended at the crossings
+----------------------------------
+
+Both misses were traced in the comparator bench's own deck, run in plain
+ngspice at the codes that the bench reaches (10 at ff_hot_lv, 27 at fs), with
+the inner nodes and the charge through the input link saved.
+
+- At ff_hot_lv the tail runs at 7.3 uA, against 14.7 uA at fs, because BIAS
+  is lowest at ff and 85 C. DA and DB crossed 16.5 ns after the ramp crossed
+  VREF. The early trip of the mirror's wider side shrinks with the supply, so
+  X reached 0.5 V 17.5 ns after the crossing at 1.62 V and 8.4 ns after it at
+  1.98 V.
+- At fs the ramp delivered 56 fC to the comparator up to 0.6 V, and 30 fC of
+  it before the ramp reached 0.18 V. DA sits at 0.60 V there, so the
+  ramp-side device of the pair stays in triode over that stretch and TAIL
+  follows the ramp at only 0.4 of its slope. The reset release kicked less
+  than 0.01 fC into the ramp.
+
+A smaller pair addresses both, since its gate charge loads the ramp and its
+drain capacitance loads DA and DB. The attempts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - ff_hot_lv delay, crossing
+     - fs delay, crossing
+     - Status
+   * - 0 (``make crossings`` on 5c40170)
+     - pair W 24, L 2
+     - 25.13 ns, 0.449%
+     - 9.37 ns, 0.561%
+     - missed
+   * - 1
+     - pair W 16, L 2 (32 um2 a side)
+     - 22.63 ns, 0.332%
+     - 5.58 ns, 0.400%
+     - met
+
+Attempt 1 was run with::
+
+    signoff sim records/iref_crossings.toml comparator --corner ff_hot_lv,fs --samples 0 -j 2 --out build/mend_x
+
+and then at every crossing and at the locked corners with the commands below.
+The tail, the loads and the mirrors are unchanged, so the comparator draws the
+same current as before.
+
+.. list-table:: Comparator with the W 16 pair
+   :header-rows: 1
+
+   * - Corner
+     - delay
+     - crossing
+     - offset without mismatch
+   * - ss_cold_hv
+     - 3.35 ns
+     - 0.150%
+     - -7.1 mV
+   * - ff_hot_lv
+     - 22.63 ns
+     - 0.332%
+     - -8.5 mV
+   * - ss_cold_cap_low
+     - 13.35 ns
+     - 0.192%
+     - -4.7 mV
+   * - ff_hot_cap_high
+     - 14.62 ns
+     - 0.264%
+     - -10.7 mV
+   * - sf
+     - 14.66 ns
+     - 0.124%
+     - -6.7 mV
+   * - fs
+     - 5.58 ns
+     - 0.400%
+     - -9.0 mV
+   * - tt
+     - 10.68 ns
+     - 0.195%
+     - -7.6 mV
+   * - ss_cold
+     - 13.39 ns
+     - 0.151%
+     - -4.7 mV
+   * - ff_hot
+     - 14.39 ns
+     - 0.335%
+     - -10.7 mV
+
+The crossings come from::
+
+    signoff sim records/iref_crossings.toml comparator \
+        --corner ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs --samples 0 -j 2
+
+and the locked corners from ``signoff sim signoff/iref.toml comparator
+--corner tt,ss_cold,ff_hot --samples 0``. The smaller pair costs offset and
+headroom, both still inside their rows:
+
+- ``comparator_offset`` is 3.51 mV sigma over 30 samples at tt (mean
+  -8.2 mV), against 2.96 mV with the W 24 pair
+  (``signoff sim signoff/iref.toml comparator --corner tt --samples 30 -j 2``).
+- ``headroom_comparator`` is 138.5, 84.2 and 55.1 mV at tt, ss_cold and
+  ff_hot (``signoff sim signoff/iref.toml headroom --corner tt,ss_cold,ff_hot``).
+  The pair's larger source-gate voltage lifts TAIL, which takes 25 mV from
+  the tail's margin at ss_cold.
+
+Note that the early trip grows as the pair narrows, because the mirror's
+current step is referred to the input through a smaller transconductance.
+The delay at ss_cold_hv falls from 6.37 ns to 3.35 ns, the smallest of any
+corner.
+
+Calibration at tt is unchanged. ``signoff sim signoff/iref.toml powerup
+--corner tt --samples 0`` reaches code 24 with the output 0.90% from its
+target, and IOUT settles 5.3 us after DONE.

@@ -218,7 +218,7 @@ Departures from the plan
   above the 1.5 uA of the plan. Its 12 uA tail sets the delay at ff_hot,
   where BIAS is lowest. The comparator is enabled only during calibration,
   so the supply-current row does not see it.
-- The comparator trips about 6 mV early at tt, on purpose. Its PMOS mirror's
+- The comparator trips about 7.6 mV early at tt, on purpose. Its PMOS mirror's
   output side is 10% wider, so the early trip cancels most of its delay on
   the 0.3 V/us ramp.
 - The core is drawn as one cell, iref_core, and its ports are VDD, VSS,

@@ -278,3 +278,25 @@ Offset sweep missed its trip point
   Fix: a coarse sweep over +-60 mV and a fine sweep of +-2.5 mV around its
   crossing.
 
+
+Delay over its row at ff_hot_lv
+  Symptom: ``make crossings`` read 25.13 ns of delay at ff_hot_lv (ff, 85 C,
+  1.62 V), against 18.18 ns at the same process and temperature with 1.98 V.
+  Cause: BIAS is lowest at ff and 85 C, so the tail ran at 7.3 uA, and DA and
+  DB crossed 16.5 ns after the ramp crossed VREF. The early trip of the wider
+  mirror side comes from channel-length modulation, so it shrinks with the
+  supply. With the same tail current, X reached 0.5 V 17.5 ns after the
+  crossing at 1.62 V and 8.4 ns after it at 1.98 V.
+  Fix: the narrower pair of the next entry, which puts less drain capacitance
+  on DA and DB and refers the mirror's lead to a larger input step. The delay
+  at ff_hot_lv is 22.63 ns.
+
+Ramp loaded by the pair at fs
+  Symptom: ``make crossings`` read a crossing error of 0.561% at fs.
+  Cause: at fs the tail runs at 14.7 uA and holds DA at 0.60 V, so the
+  ramp-side device of the W 24 pair sat in triode, with 0.09 V across it,
+  until the ramp reached about 0.18 V. TAIL followed the ramp at only 0.4 of
+  its slope there, and 30 of the 56 fC drawn from the ramp up to 0.6 V
+  flowed in that first stretch. The reset release kicked less than 0.01 fC
+  into the ramp.
+  Fix: a pair of W 16, L 2 (32 um2 a side), which gives 0.400% at fs.

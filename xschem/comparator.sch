@@ -277,13 +277,13 @@ C {lab_pin.sym} 5780 30 0 0 {name=l201 lab=TAIL}
 C {lab_pin.sym} 5740 60 0 0 {name=l202 lab=ENB}
 C {lab_pin.sym} 5780 90 0 0 {name=l203 lab=VSS}
 C {lab_pin.sym} 5780 60 0 0 {name=l204 lab=VSS}
-T {A larger pair loads the ramp more while it sits in triode at the start of the ramp} -20 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 350 0 0 {name=MP1 L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair W 16 L 2, 32 um2 a side: in triode at the start of the ramp its whole gate charge comes from the ramp, which sets the crossing error at fs. 24 um gave 0.56% there} -20 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 350 0 0 {name=MP1 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 320 0 0 {name=l205 lab=TAIL}
 C {lab_pin.sym} -20 350 0 0 {name=l206 lab=INP}
 C {lab_pin.sym} 20 380 0 0 {name=l207 lab=DA}
 C {lab_pin.sym} 20 350 0 0 {name=l208 lab=TAIL}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 350 0 0 {name=MP2 L=2 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 350 0 0 {name=MP2 L=2 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 320 0 0 {name=l209 lab=TAIL}
 C {lab_pin.sym} 140 350 0 0 {name=l210 lab=INN}
 C {lab_pin.sym} 180 380 0 0 {name=l211 lab=DB}
@@ -358,7 +358,7 @@ C {lab_pin.sym} 980 880 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 940 910 0 0 {name=l262 lab=PX}
 C {lab_pin.sym} 980 940 0 0 {name=l263 lab=PX}
 C {lab_pin.sym} 980 910 0 0 {name=l264 lab=VDD}
-T {output side 10% wider: with the mirror drain offset the trip leads by about 6 mV at tt, which cancels most of the lag on the ramp} 1100 760 0 0 0.2 0.2 {}
+T {output side 10% wider: with the mirror drain offset the trip leads by about 7.6 mV at tt with the W 16 pair, which cancels most of the lag on the ramp} 1100 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB1 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 880 0 0 {name=l265 lab=VDD}
 C {lab_pin.sym} 1100 910 0 0 {name=l266 lab=PX}

@@ -120,9 +120,11 @@ the layout), which is 1.4% of output. Start-up from the 10 us ramp is about
 `make crossings` runs each block's shortest bench at six pairings of process,
 supply, temperature and capacitor that the locked corners leave out, with the
 extracted core (run on 5c40170, recorded in doc/crossings.rst). Every row is
-met at every crossing but two, both in the comparator and both on the pending
-list: comparator_delay is 25.13 ns at ff hot with 1.62 V, and
-comparator_crossing is 0.561% at fs.
+met at every crossing but two, both in the comparator: comparator_delay was
+25.13 ns at ff hot with 1.62 V, and comparator_crossing was 0.561% at fs. With
+the input pair narrowed from W 24 to W 16, the comparator bench meets both at
+every crossing (worst 22.63 ns at ff hot with 1.62 V and 0.400% at fs), as
+doc/crossings.rst records under "Comparator mended at the crossings".
 
 ## The drawn core
 
