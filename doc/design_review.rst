@@ -138,11 +138,12 @@ was run as a short ngspice or Icarus case on those netlists, or measured in a
        the worst calibration error was 5.46%, against 0.88% at the nominal
        point.
      - major
-     - A new comparator: a pfet_01v8_lvt pair of 48 um2 a side (L 2) in
-       moderate inversion on a 12 uA tail, large nfet_01v8_lvt diode loads,
+     - A new comparator: a pfet_01v8_lvt pair of 32 um2 a side (W 16, L 2)
+       in moderate inversion on a 12 uA tail, large nfet_01v8_lvt diode loads,
        and a differential copy stage whose PMOS mirror mismatch is divided by
-       the first stage's gain. The pair's well sits on its tail, so the
-       conducting side is bootstrapped while the ramp is low.
+       the first stage's gain. The pair's well sits on its tail. The pair was
+       48 um2 a side at first, and was narrowed to meet the delay and crossing
+       rows at the corner crossings.
      - Row ``comparator_offset`` (sigma of 30 samples at tt, at most 4 mV).
        Row ``calibrated_mismatch`` (power-up in 30 samples at tt, each within
        6%).
