@@ -78,7 +78,7 @@ after DONE.
 
    * - Parameter
      - Limit
-     - Measured (tt / ss_cold / ff_hot)
+     - Run CI-fece80b, extracted core (tt / ss_cold / ff_hot)
    * - clocks from the start of a 10 us supply ramp to DONE
      - 300
      - 79.5 / 79.5 / 79.5
@@ -95,7 +95,13 @@ after DONE.
 Electrical characteristics
 --------------------------
 
-RUN_NOTE
+Every figure in the table below comes from one run of ``signoff run
+signoff/iref.toml``, made by ``.ci/run`` on a clean clone of commit fece80b
+(run CI-fece80b). The table is written from that run's figures by
+``doc/datasheet_table.py``. A row's figure is its worst value at each
+corner: the largest for a row with an upper limit, the smallest for one with
+a lower limit. The mismatch rows give the worst of 30 fixed-seed samples at
+tt (or their sigma), and the logic and flow rows run once.
 
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM capacitance high)
 and ff_hot (ff, 1.98 V, 85 C, MIM capacitance low). Calibration runs at 27 C
@@ -103,7 +109,17 @@ at each corner's process and supply. The Source column gives what the figure
 comes from: the extracted core (with the trim mirror, ramp and comparator as
 schematics), schematics alone, the model, or the logic.
 
-ELECTRICAL_TABLE
+.. include:: datasheet_table.rst
+
+The drawn core has a configuration of its own, ``signoff/iref_core.toml``,
+which ends in SIGNOFF PASS in the same run: no DRC error, an LVS match, and
+the core's output into the trim mirror's input moving by 0.020%, 0.114% and
+0.085% over 1.62 to 1.98 V at tt, ss_cold and ff_hot.
+
+Other figures of the same run at tt, ss_cold and ff_hot: the untrimmed output
+at code 32 and 27 C is 5.62, 5.18 and 6.14 uA, the ramp capacitance that the
+power-up bench measures is 16.72, 18.76 and 14.79 pF, and the output after
+calibration at 27 C is 5.06, 5.69 and 4.46 uA (codes 24, 40 and 10).
 
 Curves
 ------
@@ -153,8 +169,9 @@ Integration notes
   after calibration).
 - VREF must be 0.6 V. An error in VREF moves the calibrated output by the
   same fraction.
-- The comparator trips about 7 mV early on average, on purpose, so that its
-  delay on the 0.3 V/us ramp is cancelled.
+- The comparator trips about 8 mV early on average (-8.2 mV mean over 30
+  samples at tt, 3.5 mV sigma), on purpose, so that its delay on the
+  0.3 V/us ramp is cancelled.
 - Every figure here comes from simulation in ngspice with the kit's models.
   ngspice has no periodic noise analysis, and no noise figure is given.
 

@@ -36,9 +36,10 @@ mirror, the ramp and the comparator are schematics with estimated wire loads.
 
 The figures below come from the run of `signoff run signoff/iref.toml` and
 `signoff run signoff/iref_core.toml` made by `.ci/run` on a clean clone of
-commit 67c04c4 with an empty HOME (run CI-67c04c4). The Core column says
-whether a row's bench holds the extracted layout of iref_core or no core at
-all. The trim mirror, ramp and comparator are schematics in every row, so
+commit fece80b with an empty HOME (run CI-fece80b). Both configurations end
+in SIGNOFF PASS there. The Core column says whether a row's bench holds the
+extracted layout of iref_core or no core at all. doc/datasheet.rst gives the
+same figures as the datasheet's electrical table. The trim mirror, ramp and comparator are schematics in every row, so
 signoff labels each row "met on the schematic" and lists those three cells
 under the table. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM
 capacitance high) and ff_hot (ff, 1.98 V, 85 C, MIM capacitance low). The
@@ -63,19 +64,24 @@ calibration rows run at 27 C at each corner's process and supply.
 | start_lntc5 | 20 us | extracted | 1.6 / 0 us | 3.3 / 0 us | 1.3 / 0 us | met |
 | headroom_core: smallest saturation margin | 0 mV | extracted | 57.8 mV | 69.0 mV | 41.3 mV | met |
 | headroom_trim | 0 mV | extracted | 94.2 mV | 79.0 mV | 56.5 mV | met |
-| headroom_comparator | 0 mV | extracted | 138.5 mV | 109.5 mV | 55.1 mV | met |
+| headroom_comparator | 0 mV | extracted | 138.5 mV | 84.2 mV | 55.1 mV | met |
 | final_code: code reached at 27 C | 4 to 59 | extracted | 24 | 40 | 10 | met |
-| comparator_offset: random offset, sigma of 30 samples at tt | 4 mV | none | 2.96 mV | | | met |
-| comparator_delay: ramp crossing VREF to CMP, 0.3 V/us | 25 ns | none | 13.4 ns | 14.8 ns | 18.0 ns | met |
-| comparator_crossing: change in the ramp's crossing time from the comparator's load | 0.5% | none | 0.23% | 0.16% | 0.45% | met |
+| comparator_offset: random offset, sigma of 30 samples at tt | 4 mV | none | 3.51 mV | | | met |
+| comparator_delay: ramp crossing VREF to CMP, 0.3 V/us | 25 ns | none | 10.7 ns | 13.4 ns | 14.4 ns | met |
+| comparator_crossing: change in the ramp's crossing time from the comparator's load | 0.5% | none | 0.19% | 0.15% | 0.34% | met |
 | ramp_pedestal: ramp start while the switch carries IRAMP | 0.25% | none | 0.094% | 0.111% | 0.084% | met |
 | ramp_leakage: off leakage of the ramp node at 0.6 V | 10 nA | none | 0.002 nA | 0.001 nA | 0.144 nA | met |
-| model_agreement | 2% | | | | | not built (pending) |
-| logic_bench, logic_reset | 0 | | | | | not built (pending) |
-| flow_setup, flow_hold, flow_violations | 0 | | | | | not built (pending) |
+| model_agreement: largest model error on output against temperature, code 32 | 2% | extracted | 0.18% | 0.24% | 0.54% | met |
+| model_temperature: the model's own temperature variation, code 32 | 5% | model | 1.99% | 2.89% | 1.70% | met |
+| logic_bench: failed checks of the logic testbench (448 passed) | 0 | none | 0 | | | met |
+| logic_reset: unknown outputs after reset | 0 | none | 0 | | | met |
+| flow_setup: worst setup slack, slow and fast, 5% derate | 0 ns | none | 3.786 ns | | | met |
+| flow_hold: worst hold slack, slow and fast, 5% derate | 0 ns | none | 0.212 ns | | | met |
+| flow_violations: routing, antenna, slew, capacitance and fanout | 0 | none | 0 | | | met |
 
-The rows from calibrated_mismatch, settle_us, headroom_* and comparator_* on,
-and final_code, are the project's own. The others are the specification's.
+The rows calibrated_mismatch, settle_us, headroom_*, final_code,
+comparator_*, ramp_* and model_temperature are the project's own. The logic
+and flow rows run once, with no corner. The others are the specification's.
 The design aims beyond two of them: temperature_mismatch at most 5% is not
 reached (worst sample 5.36%), and calibrated_mismatch at most 3% is (worst
 sample 2.08%).
@@ -95,14 +101,16 @@ Other figures of the same run:
 | untrimmed output at code 32 and 27 C (tempco) | 5.62 uA | 5.18 uA | 6.14 uA |
 | ramp capacitance measured by powerup | 16.72 pF | 18.76 pF | 14.79 pF |
 | output after calibration at 27 C | 5.06 uA | 5.69 uA | 4.46 uA |
-| comparator offset, mean of 30 samples at tt | -6.9 mV | | |
+| comparator offset, mean of 30 samples at tt | -8.2 mV | | |
 
 ### Schematic against extracted layout
 
 The same benches were run with the core's schematic in place of its extracted
 netlist, at the three corners without the mismatch samples, on commit 67c04c4
 (`signoff sim signoff/iref.toml powerup tempco supply psr loop startup
-headroom --schematic --samples 0`). The rows that move by more than 0.3 point
+headroom --schematic --samples 0`). That commit had the comparator's earlier
+W 24 input pair. The extracted figures of these rows are the same in both
+runs, except headroom_comparator. The rows that move by more than 0.3 point
 from schematic to layout:
 
 | Row | Corner | Schematic | Extracted |
@@ -158,6 +166,7 @@ the GDS with KLayout's Python module (`make layout-png`).
 | iref_analog | SPICE, hand-written | VDD VSS CODE5..CODE0 CAL_EN RAMP_RST VREF IOUT CMP | core with both loops closed, trim mirror, ramp and comparator |
 | iref_top | SPICE, hand-written | VDD VSS CLK RST_N VREF IOUT DONE | iref_analog with the SAR in d_cosim |
 | iref_sar | SystemVerilog | clk rst_n cmp code[5:0] ramp_rst cal_en done | trim search |
+| iref_model | SystemVerilog, real-number | functions i1, i2, idiff, gain, iout | IOUT = (48 + code) / 20 x (I1 - N x I2), with I1 and I2 tables against temperature and supply and a weight for each trim bit |
 
 The code bus is six ports (CODE5 is the MSB), because ngspice reads brackets in
 a node name as a vector index. Every digital input of a leaf cell enters
@@ -188,8 +197,9 @@ the search at any time.
 ## Using it
 
 You need the tools that `.ci/run` checks for (ngspice, xschem, Icarus
-Verilog, Magic, Netgen, KLayout, Python 3, make) and SKY130 under `PDK_ROOT`
-(default `/opt/pdk`). The project also needs `signoff`, the sign-off command
+Verilog, Magic, Netgen, KLayout, OpenROAD, Yosys, Python 3, make), SKY130
+under `PDK_ROOT` (default `/opt/pdk`) and OpenROAD-flow-scripts under
+`FLOW_HOME` (default `/opt/orfs/flow`). The project also needs `signoff`, the sign-off command
 that draws and extracts the core, runs the benches at every corner and holds
 each figure to the specification. Only a run whose last line reads SIGNOFF
 PASS is signed off. SIGNOFF OPEN means that every failure stands on the
@@ -210,7 +220,7 @@ configuration in `signoff/`):
     make check
 
 CI runs `bash .ci/run`, which installs what is missing and then runs
-`make check`. It takes about 25 minutes on 8 cores.
+`make check`. Run CI-fece80b took 56 minutes on 8 cores shared with other work (289 CPU-minutes). Estimated from single runs on an idle machine (tempco 128 s and the comparator bench about 75 s a run, 33 runs each), the benches need about 150 CPU-minutes, about 75 minutes on 2 cores.
 
 Other targets:
 
@@ -220,10 +230,15 @@ Other targets:
 | `make layout-png` | renders doc/iref_core.png from the GDS that signoff writes |
 | `make crossings` | runs the shortest benches at the six corner crossings (outside CI, about 16 minutes), recorded in records/crossings.txt |
 | `make sweeps` | sweeps I1, N x I2 and Id against temperature at the three corners (outside CI), recorded in records/source_*.csv |
+| `make model` | runs the model bench at tt |
+| `make flow` | hardens the SAR through OpenROAD-flow-scripts into build/flow and prints its slack and violations |
+| `make datasheet` | runs the benches that hold the datasheet's curves and draws doc/datasheet_*.png (matplotlib is installed into build/plotenv) |
+| `make datasheet-table RUN="..."` | writes doc/datasheet_table.rst from the last `signoff run` in build/signoff/iref |
 
 ## Benches
 
-Each bench is a plain ngspice deck in `benches/`. The output drives a
+Each bench is a plain ngspice deck in `benches/`, except model, logic and
+flow, which are scripts. The output drives a
 diode-connected nfet_01v8 (W 4 um, L 1 um) with 50 fF, VREF comes from 0.6 V
 through 1 kOhm, CLK is 1 MHz with 1 ns edges through 100 Ohm, and the supply
 comes through 0.5 Ohm.
@@ -241,23 +256,34 @@ comes through 0.5 Ohm.
 | comparator | the comparator on its real BIAS from iref_core, driven by the ramp at the calibrated code | offset_mv, delay_ns, crossing_pct |
 | core | iref_core into the trim mirror's input stage (signoff/iref_core.toml) | supply_pct |
 | sweeps | iref_core loaded as in iref_analog, DC sweep -20 to 85 C (make sweeps only) | I1, N x I2 and Id, their slope and bow |
-| model | a script: the core (extracted) and the trim mirror at the corner give the real-number model's parameters, the model runs in Icarus and iref_analog on transistors at code 32, -20 to 85 C | error_pct, variation_pct, the parameters |
+| model | `benches/model.py`: the core (extracted) and the trim mirror at the corner give the real-number model's parameters, then the model runs in Icarus and iref_analog on transistors at code 32, -20 to 85 C | error_pct, variation_pct, the parameters |
+| logic | `tests/logic.sh`: the self-checking testbench of iref_sar around the model, and the reset test, in Icarus (once, no corner) | failures, unknown_outputs, passes |
+| flow | `flow/run.sh`: iref_sar through OpenROAD-flow-scripts on sky130hd, then timed at slow and fast with a 5% derate (once) | setup_slack_ns, hold_slack_ns, violations |
+
+Benches tempco, supply, psr and powerup also write their curves for the
+datasheet when given `--at plot=1`.
 
 ## Planted faults
 
 Each fault is a patch in `tests/faults/` that signoff applies to a copy of
 the project. Its row must then fail.
 
-| Fault | Patch | Slip | Caught by (run CI-67c04c4) |
+| Fault | Patch | Slip | Caught by (run CI-fece80b) |
 |---|---|---|---|
-| fault_circuit | ramp_switch_narrow.patch | the ramp's reset switch entered at W 0.84 um in place of 8 um | ramp_pedestal, 0.97 to 1.49% against 0.25% |
-| fault_layout | ng_unit_wrong_drain.patch | one I1 copy unit of an NG row drawn as an lntc4 diode unit | LVS of iref_core (device widths 25.3 and 20.7 um against 23 um) |
+| fault_circuit | ramp_switch_narrow.patch | the ramp's reset switch entered at W 0.84 um in place of 8 um | ramp_pedestal: 0.97 to 1.49% against at most 0.25%, at all three corners |
+| fault_layout | ng_unit_wrong_drain.patch | one I1 copy unit of an NG row drawn as an lntc4 diode unit | LVS of iref_core: device widths 25.3 and 20.7 um against 23 um |
+| fault_logic | sar_decision_early_stage.patch | the bit decision reads the first synchroniser stage, so CMP is sampled three periods after the ramp's release | logic_bench: 213 failed checks |
+| fault_circuit_model | subtracter_unit_dummy.patch | one of the subtracter's eleven lntc5 units drawn and entered as a dummy, in the layout script and the schematic together, so LVS still matches and N falls | model_temperature: 7.44 to 9.34% against at most 5%, at all three corners |
 
 ## Documents
 
+- `doc/datasheet.rst` is the datasheet: ports, power-up, electrical table,
+  curves and layout. Read it first when you integrate iref.
 - `doc/design_review.rst` holds the design review of the plan, its later
   cases, and the departures from the plan.
 - `doc/failures.rst` holds the design failures met on the way.
 - `doc/crossings.rst` records the corner crossings.
 - `doc/sweeps.rst` records the temperature sweeps of each source alone.
 - `doc/logic.rst` holds the logic testbench and the reset test of the SAR.
+- `doc/model.rst` holds the real-number model and its bench.
+- `doc/flow.rst` holds the OpenROAD flow of the SAR.
