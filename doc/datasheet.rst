@@ -13,7 +13,8 @@ At power-up a successive-approximation search sets the code so that a copy of
 IOUT charges an on-chip 16.7 pF MIM capacitor to 0.6 V in two periods of the
 1 MHz clock. The output therefore follows the capacitor that sets the gm-C
 corners of the front end, and its absolute value moves with that capacitor's
-spread (about -11% to +12% across the corners). The comparator is off once
+spread (the capacitance that the power-up bench measures is 11.6% low at
+ff_hot and 12.2% high at ss_cold, run CI-fece80b). The comparator is off once
 calibration is done.
 
 Ports
@@ -54,7 +55,8 @@ Power-up and calibration
 ------------------------
 
 The core starts by itself from a supply ramp of 10 us or 1 ms, and both
-sources settle within 4.1 us of the ramp's end at every corner. Release RST_N
+sources settle within 4.1 us of the ramp's end at every corner (run
+CI-fece80b, extracted core). Release RST_N
 once the supply is up (the benches release it 2 us after a 10 us ramp).
 
 After the release the search holds code 32 with the comparator enabled for 32
@@ -65,7 +67,7 @@ two-stage synchroniser at the fourth edge, and the bit is cleared at the sixth
 edge if the ramp had crossed 0.6 V. DONE rises 68 clocks after the release
 (79.5 clocks after the start of a 10 us supply ramp), with the comparator off
 and the code held. IOUT is within 0.1% of its final value at most 6.1 us
-after DONE.
+after DONE (run CI-fece80b, extracted core).
 
 .. figure:: datasheet_calibration.png
 
@@ -150,11 +152,12 @@ Layout
 .. figure:: iref_core.png
 
    iref_core, the two sources and the subtracter, drawn in Magic. 124.9 um x
-   161.3 um (20,161 um2).
+   161.3 um (20,161 um2, as signoff measured it in run CI-109bbe6).
 
 The core is drawn as one cell with every matched array in common centroid and
 a dummy at each end of every row. Its extracted wiring capacitance is 2,367 fF
-in all. The trim mirror, the ramp capacitor (ten 1.67 pF cap_mim_m3_1 squares)
+in all (the sum of the capacitors in the netlist that signoff extracted in
+run CI-109bbe6). The trim mirror, the ramp capacitor (ten 1.67 pF cap_mim_m3_1 squares)
 and the comparator are not drawn yet, and their figures come from schematics
 with estimated wire loads.
 
@@ -162,16 +165,18 @@ Integration notes
 -----------------
 
 - The comparator draws 14 to 34 uA (23 uA at tt) while calibration runs, and
-  nothing after DONE. The supply current of 22.9 uA at tt is taken after
+  nothing after DONE. These currents were measured on the schematic while
+  the comparator was designed, not by a CI run or a row. The supply current
+  of 22.9 uA at tt (run CI-fece80b, extracted core) is taken after
   calibration, output included.
 - The output is calibrated against the on-chip capacitor, so its absolute
-  value follows the capacitor's spread (4.46 uA at ff_hot, 5.69 uA at ss_cold
-  after calibration).
+  value follows the capacitor's spread (4.46 uA at ff_hot and 5.69 uA at
+  ss_cold after calibration, run CI-fece80b, extracted core).
 - VREF must be 0.6 V. An error in VREF moves the calibrated output by the
   same fraction.
-- The comparator trips about 8 mV early on average (-8.2 mV mean over 30
-  samples at tt, 3.5 mV sigma), on purpose, so that its delay on the
-  0.3 V/us ramp is cancelled.
+- The comparator trips about 8 mV early on average (-8.2 mV mean and 3.5 mV
+  sigma over 30 samples at tt, run CI-fece80b, schematic), on purpose, so
+  that its delay on the 0.3 V/us ramp is cancelled.
 - Every figure here comes from simulation in ngspice with the kit's models.
   ngspice has no periodic noise analysis, and no noise figure is given.
 

@@ -29,6 +29,13 @@ powerup stopped on its code line
   Cause: in a ``let`` line ngspice reads ``>`` as a redirection of output.
   Fix: compare with ``gt``.
 
+model stopped on the trim mirror's lvt model
+  Symptom: the model bench's own ngspice runs stopped with ``Vsat at current
+  temperature is not positive`` for a pfet_01v8_lvt of the trim mirror.
+  Cause: its decks ran without signoff's ``.spiceinit``, whose
+  ``ngbehavior=hsa`` the kit's lvt models need.
+  Fix: the bench writes the same ``.spiceinit`` into its run folder.
+
 Trim mirror
 -----------
 
