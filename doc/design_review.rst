@@ -81,7 +81,8 @@ Plan review
    * - The plan drew Id flowing out of IDIFF into the trim mirror.
      - minor
      - The trim mirror's PMOS diode sources Id into IDIFF.
-     - None needed.
+     - No test of its own, since it corrected a drawing. Every bench that
+       holds iref_analog runs Id in this direction.
 
 Second review
 -------------
