@@ -30,16 +30,20 @@ build/lvs/iref_core.spice: build/xschem/lntc4.spice build/xschem/lntc5.spice bui
 	@mkdir -p $(@D)
 	cat $^ > $@
 
-layout: build/layout/iref_core.mag
+BLOCKS := $(filter-out rows,$(basename $(notdir $(wildcard layout/*.tcl))))
 
-# Draw the core in Magic
-# The folder is emptied first, because Magic would load a stale cell from it.
-build/layout/iref_core.mag: layout/iref_core.tcl
-	@rm -rf $(@D) && mkdir -p $(@D)
-	cd $(@D) && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
-		$(abspath $<) < /dev/null > iref_core.log 2>&1 || { tail -20 iref_core.log; exit 1; }
-	@test -s $@ || { echo "no $@ written"; exit 1; }
-	@grep -E '^(row |iref_core:)' $(@D)/iref_core.log
+layout: $(BLOCKS:%=build/layout/%.mag)
+
+# Draw one block in Magic
+# Each block is drawn in a folder of its own, emptied first because Magic
+# would load a stale cell from it, and its cells are then copied out.
+build/layout/%.mag: layout/%.tcl layout/rows.tcl
+	@rm -rf build/layout_work/$* && mkdir -p build/layout_work/$* build/layout
+	cd build/layout_work/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc \
+		$(abspath $<) < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s build/layout_work/$*/$*.mag || { echo "no $*.mag written"; exit 1; }
+	@grep -E '^(row |centroid |distance |$*:)' build/layout_work/$*/$*.log
+	cp build/layout_work/$*/*.mag build/layout/
 
 layout-png: doc/iref_core.png
 
