@@ -45,12 +45,12 @@ build/layout/%.mag: layout/%.tcl layout/rows.tcl
 	@grep -E '^(row |centroid |distance |$*:)' build/layout_work/$*/$*.log
 	cp build/layout_work/$*/*.mag build/layout/
 
-layout-png: doc/iref_core.png
+layout-png: $(BLOCKS:%=doc/%.png)
 
-# Plot the core from the GDS that signoff writes out of the .mag
-doc/iref_core.png: layout/render.py build/layout/iref_core.mag build/lvs/iref_core.spice
-	signoff extract signoff/iref_core.toml iref_core
-	$(PYTHON_EXE) layout/render.py build/extracted/iref_core.gds $@
+# Plot a block from the GDS that signoff writes out of the .mag
+doc/%.png: layout/render.py build/layout/%.mag netlists lvs
+	signoff extract signoff/$*.toml $*
+	$(PYTHON_EXE) layout/render.py build/extracted/$*.gds $@
 
 # Netlist one leaf cell
 # xschem needs ~/.xschem, and runs that start together need the memory undo buffer.

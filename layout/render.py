@@ -1,4 +1,4 @@
-"""Plot of the drawn iref_core."""
+"""Plot of a drawn block."""
 
 import os
 import struct
@@ -25,6 +25,7 @@ def add_text_chunk(path, key, value):
 
 def main():
     gds, png = sys.argv[1], sys.argv[2]
+    cell = os.path.splitext(os.path.basename(gds))[0]
     layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
     print(f"reading {gds}")
 
@@ -54,12 +55,14 @@ def main():
     top = view.cellview(index).cell
     title = layout.layer(db.LayerInfo(255, 0, "title"))
     box = top.dbbox()
-    top.shapes(title).insert(db.DText(f"iref_core, drawn by layout/iref_core.tcl, plotted by {SOURCE}", db.DTrans(box.left, box.top + 3.0), 3.0, 0))
+    top.shapes(title).insert(db.DText(f"{cell}, drawn by layout/{cell}.tcl, plotted by {SOURCE}", db.DTrans(box.left, box.top + 3.0), 3.0, 0))
     view.add_missing_layers()
 
     # Render and label the file
-    view.zoom_box(box.enlarged(4.0, 10.0))
-    view.save_image_with_options(png, 700, 1000, 0, 0, 0, db.DBox(), False)
+    frame = box.enlarged(4.0, 10.0)
+    scale = 1000 / max(frame.width(), frame.height())
+    view.zoom_box(frame)
+    view.save_image_with_options(png, round(frame.width() * scale), round(frame.height() * scale), 0, 0, 0, db.DBox(), False)
     add_text_chunk(png, "Software", SOURCE)
     print(f"wrote {png} ({os.path.getsize(png) // 1024} kB)")
 
