@@ -17,7 +17,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar flow powerup model crossings sweeps datasheet datasheet-table check sar-test logic unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png sar flow powerup powerup-mismatch model crossings sweeps datasheet datasheet-table check sar-test logic unit-test generated-test clean
 
 all: netlists lvs layout sar
 
@@ -100,7 +100,11 @@ unit-test:
 
 # Run the power-up calibration at typical
 powerup: all
-	signoff sim signoff/iref.toml powerup --corner tt
+	signoff sim signoff/iref.toml powerup --corner tt --samples 0
+
+# Run the power-up calibration in the 30 mismatch samples at typical
+powerup-mismatch: all
+	signoff sim signoff/iref.toml powerup --corner tt --out build/powerup_mismatch
 
 # Check the real-number model against the transistors at typical
 model: netlists lvs layout

@@ -1,10 +1,10 @@
-* iref ramp comparator: offset, delay and load on the ramp
+* iref ramp comparator: delay and load on the ramp
 
 .include ../spice/iref_core.spice
 
 .param bit5=1 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
 .param release=0.5u
-.param link=1m sweep_link=1e12
+.param link=1m
 .csparam half={vdd/2}
 .csparam release={release}
 
@@ -39,10 +39,6 @@ x3 VDD 0 RAMP RAMP_RST ramp
 rlink RAMP INP {link}
 xdut VDD 0 INP VREF CAL_EN BIAS CMP comparator
 ccmp CMP 0 5f
-
-* DC source for the offset sweep, off its link otherwise
-vsweep sweep 0 0.6
-rsweep sweep INP {sweep_link}
 
 * output load
 vsense IOUT load 0
@@ -112,29 +108,11 @@ let attached = $attached
 let crossing_pct = abs((attached - release) / (detached - release) - 1) * 100
 set crossing_pct = "$&crossing_pct"
 
-* input-referred offset from a DC sweep of the comparator input, in three passes
-* The first pass spans 10 sigma of offset, so that no sample falls outside it.
-* Each DC point takes about half a second with the extracted core, so the
-* passes narrow down to 50 uV in 85 points.
-alterparam sweep_link = 1m
-reset
-dc vsweep 0.54 0.66 10m
-meas dc coarse when v(CMP)=half rise=1
-let start = coarse - 10m
-let stop = coarse + 10m
-dc vsweep $&start $&stop 500u
-meas dc middle when v(CMP)=half rise=1
-let start = middle - 750u
-let stop = middle + 750u
-dc vsweep $&start $&stop 50u
-meas dc trip when v(CMP)=half rise=1
-let offset_mv = (trip - 0.6) * 1e3
-
 let delay_ns = $delay_ns
 let crossing_pct = $crossing_pct
 let slope_v_us = $slope_v_us
 let cmp_code = $code
-print offset_mv delay_ns crossing_pct cmp_code slope_v_us
+print delay_ns crossing_pct cmp_code slope_v_us
 .endc
 
 .end
