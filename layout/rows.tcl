@@ -4,13 +4,14 @@ set kinds {n sky130_fd_pr__nfet_01v8 nl sky130_fd_pr__nfet_01v8_lvt p sky130_fd_
 
 # Open a new block cell and clear the placement state
 proc begin_block {name} {
-    global block pitch gap y width rails tracks stubs spans climbs base placed cells
+    global block pitch gap y width rails ties tracks stubs spans climbs base placed cells
     set block $name
     set pitch 0.6
     set gap 0.6
     set y 0.0
     set width 0.0
     set rails {}
+    set ties {}
     foreach table {tracks stubs spans climbs base placed cells} {
         array unset $table
         array set $table {}
@@ -58,8 +59,9 @@ proc pattern {units letters {set ""}} {
 }
 
 # Place one row with its diffusion bottoms at y, left to right
-# An item is a device {kind w l left right gate ?group?} or a number, which is
-# extra space. Every gate is contacted on top only, so the gate stubs rise in
+# An item is a device {kind w l left right gate ?group? ?lift?} or a number,
+# which is extra space. A lift raises one device above the row's bottom, to
+# centre a narrow device among wide ones. Every gate is contacted on top only, so the gate stubs rise in
 # metal1 and the source and drain stubs fall.
 proc row {name items} {
     global y width gap stubs base placed
@@ -70,27 +72,28 @@ proc row {name items} {
             set x [expr {$x + $item}]
             continue
         }
-        lassign $item kind w l left right gate group
+        lassign $item kind w l left right gate group lift
+        set bottom [expr {$y + ($lift eq "" ? 0.0 : $lift)}]
         # The generator's origin lies 0.155 um (NMOS) or 0.18 um (PMOS) above
         # the middle of the diffusion, and it moves the box, so the cell is
         # made before the box is set.
         set offset [expr {[string index $kind 0] eq "p" ? 0.18 : 0.155}]
         set centre [expr {$x + 0.29 + $l / 2.0}]
         set cell [device_cell $kind $w $l]
-        box [um $centre] [um [expr {$y + $w / 2.0 + $offset}]] [um $centre] [um [expr {$y + $w / 2.0 + $offset}]]
+        box [um $centre] [um [expr {$bottom + $w / 2.0 + $offset}]] [um $centre] [um [expr {$bottom + $w / 2.0 + $offset}]]
         getcell $cell child 0 0
-        lappend stubs($name,down) [list $left [expr {$centre - $l / 2.0 - 0.145}] [expr {$y + 0.1}]]
-        lappend stubs($name,down) [list $right [expr {$centre + $l / 2.0 + 0.145}] [expr {$y + 0.1}]]
-        lappend stubs($name,up) [list $gate $centre [expr {$y + $w + 0.3}]]
+        lappend stubs($name,down) [list $left [expr {$centre - $l / 2.0 - 0.145}] [expr {$bottom + 0.1}]]
+        lappend stubs($name,down) [list $right [expr {$centre + $l / 2.0 + 0.145}] [expr {$bottom + 0.1}]]
+        lappend stubs($name,up) [list $gate $centre [expr {$bottom + $w + 0.3}]]
         if {$group ne ""} {
-            lappend placed($group) [list $centre [expr {$y + $w / 2.0}] [expr {$w * $l}]]
+            lappend placed($group) [list $centre [expr {$bottom + $w / 2.0}] [expr {$w * $l}]]
         }
         set x [expr {$x + $l + 0.58 + $gap}]
-        set tallest [expr {max($tallest, $w)}]
+        set tallest [expr {max($tallest, $bottom - $y + $w)}]
     }
     set width [expr {max($width, $x - $gap)}]
     set base($name) $y
-    puts [format "row %s at y %.2f, %d devices" $name $y [llength [lsearch -all -regexp $items {^\S+ }]]]
+    puts [format "row %s at y %.2f, %.2f um wide, %d devices" $name $y [expr {$x - $gap}] [llength [lsearch -all -regexp $items {^\S+ }]]]
     set y [expr {$y + $tallest + 0.6}]
 }
 
@@ -110,7 +113,7 @@ proc channel {name below gates rail tap above drains} {
     set y [expr {$y + 0.2}]
     lappend rails [list $name $rail $tap $y]
     set tracks($name,rail,$rail) [expr {$y + 0.625}]
-    set y [expr {$y + 1.0}]
+    set y [expr {$y + 1.3}]
     foreach net $drains {
         set y [expr {$y + $pitch / 2.0}]
         set tracks($name,down,$net) $y
@@ -146,11 +149,12 @@ proc connect {channel rail net x from direction} {
 
 # Tap the well under a PMOS row on li, through its VDD source stubs
 proc tie_well {name} {
-    global base stubs width
+    global base stubs width ties
     set bottom [expr {$base($name) - 1.3}]
-    rect nsubdiff -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.45}]
+    lappend ties [list nsubdiff $bottom]
+    rect nsubdiff -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.45}]
     rect nsubdiffcont -0.16 [expr {$bottom + 0.14}] [expr {$width + 0.16}] [expr {$bottom + 0.31}]
-    rect locali -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.8}]
+    rect locali -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.8}]
     foreach stub $stubs($name,down) {
         lassign $stub net x
         if {$net eq "VDD"} {
@@ -180,19 +184,53 @@ proc columns {left right} {
     }
 }
 
-# Draw the tap rails, each tied to its column
+# Draw the tap rails, each tied to its column, and the rings that join them
+# The rails run out to the rings at both edges, so each kind of tap closes
+# into one ring around its rows: p+ around the NMOS rows, n+ inside the well.
 proc draw_rails {} {
-    global rails width column spans
+    global rails ties width column spans
     foreach rail $rails {
         lassign $rail channel net tap bottom
-        rect $tap -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.45}]
+        rect $tap -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.45}]
         rect [expr {$tap eq "psubdiff" ? "psubdiffcont" : "nsubdiffcont"}] -0.16 [expr {$bottom + 0.14}] [expr {$width + 0.16}] [expr {$bottom + 0.31}]
-        rect locali -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.8}]
+        rect locali -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.8}]
         rect viali -0.16 [expr {$bottom + 0.54}] [expr {$width + 0.16}] [expr {$bottom + 0.71}]
         set x [dict get $column $net]
-        rect metal1 [expr {$x - 1.0}] [expr {$bottom + 0.48}] [expr {$width + 0.3}] [expr {$bottom + 0.77}]
+        set reach [expr {$x < 0 ? $x - 1.6 : $x + 1.6}]
+        rect metal1 [expr {min($reach, -0.3)}] [expr {$bottom + 0.48}] [expr {max($reach, $width + 0.3)}] [expr {$bottom + 0.77}]
         lappend spans($channel,rail,$net) $x
+        lappend ties [list $tap $bottom]
     }
+    foreach tap {psubdiff nsubdiff} contact {psubdiffcont nsubdiffcont} {
+        set ys {}
+        foreach tie $ties {
+            lassign $tie kind level
+            if {$kind eq $tap} {
+                lappend ys $level
+            }
+        }
+        if {[llength $ys] < 2} {
+            continue
+        }
+        set low [tcl::mathfunc::min {*}$ys]
+        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.45}]
+        foreach left [list -1.5 [expr {$width + 1.05}]] {
+            rect $tap $left $low [expr {$left + 0.45}] $high
+            rect $contact [expr {$left + 0.14}] [expr {$low + 0.14}] [expr {$left + 0.31}] [expr {$high - 0.14}]
+            rect locali $left $low [expr {$left + 0.45}] [expr {$high + 0.35}]
+        }
+    }
+}
+
+# Join a rail to its column through two via1 and two via2
+proc rail_joint {x level} {
+    set side [expr {$x < 0 ? -1 : 1}]
+    set near [expr {$x + $side * 0.42}]
+    set far [expr {$x + $side * 1.0}]
+    rect via1 $near [expr {$level - 0.13}] $far [expr {$level + 0.13}]
+    rect metal2 [expr {$x - 0.2}] [expr {$level - 0.6}] [expr {$x + 0.2}] [expr {$level + 0.15}]
+    rect via2 [expr {$x - 0.15}] [expr {$level - 0.55}] [expr {$x + 0.15}] [expr {$level + 0.15}]
+    return [expr {$far + $side * 0.05}]
 }
 
 # Draw the metal2 tracks and join them to their columns
@@ -213,10 +251,10 @@ proc draw_tracks {} {
             lappend xs $x
             lappend climbs($net) $level
             if {$side eq "rail"} {
-                rect via1 [expr {$x - 0.85}] [expr {$level - 0.13}] [expr {$x - 0.59}] [expr {$level + 0.13}]
-                lappend xs [expr {$x - 0.72}]
+                lappend xs [rail_joint $x $level]
+            } else {
+                rect via2 [expr {$x - 0.15}] [expr {$level - 0.15}] [expr {$x + 0.15}] [expr {$level + 0.15}]
             }
-            rect via2 [expr {$x - 0.15}] [expr {$level - 0.15}] [expr {$x + 0.15}] [expr {$level + 0.15}]
         }
         rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$level - 0.15}] \
             [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$level + 0.15}]
