@@ -79,12 +79,3 @@ C {lab_pin.sym} 2340 -210 0 0 {name=l39 lab=RAMP}
 C {lab_pin.sym} 2340 -150 0 0 {name=l40 lab=VSS}
 T {1.670 pF unit} 2350 -110 0 0 0.2 0.2 {}
 T {ten 28.75 um squares give 16.70 pF and keep each side under 30 um} 900 -280 0 0 0.2 0.2 {}
-C {capa.sym} 300 0 0 0 {name=Cw_RST_B value=5f m=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l41 lab=RST_B}
-C {lab_pin.sym} 300 30 0 0 {name=l42 lab=VSS}
-C {capa.sym} 450 0 0 0 {name=Cw_GATE value=5f m=1}
-C {lab_pin.sym} 450 -30 0 0 {name=l43 lab=GATE}
-C {lab_pin.sym} 450 30 0 0 {name=l44 lab=VSS}
-C {capa.sym} 600 0 0 0 {name=Cw_RAMP value=20f m=1}
-C {lab_pin.sym} 600 -30 0 0 {name=l45 lab=RAMP}
-C {lab_pin.sym} 600 30 0 0 {name=l46 lab=VSS}
