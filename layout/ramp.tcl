@@ -13,20 +13,6 @@ proc mim_unit {x y side edge} {
     rect mimcc [expr {$x + 0.2}] $low [expr {$x + $side - 0.2}] [expr {$low + 1.0}]
 }
 
-# Carry a rail's metal1 across the rows to a column on the right
-# draw_rails runs the metal1 from the column to the right end of the rows, which
-# leaves a rail on a right column short of its taps and of its via1.
-proc tie_right_rails {} {
-    global rails width column
-    foreach rail $rails {
-        lassign $rail channel net tap bottom
-        set x [dict get $column $net]
-        if {$x > $width} {
-            rect metal1 -0.3 [expr {$bottom + 0.48}] [expr {$x - 0.535}] [expr {$bottom + 0.77}]
-        }
-    }
-}
-
 # Place the inverter and driver NMOS and the two halves of the reset switch
 channel c0 "" {} VSS psubdiff n1 {RST_B GATE RAMP}
 row n1 {
@@ -51,9 +37,8 @@ channel c2 p1 {RAMP_RST RST_B} VDD nsubdiff "" {}
 # Assign the metal3 columns, RAMP and VSS on the side of the capacitors
 columns {VDD RAMP_RST RST_B GATE} {RAMP VSS}
 draw_rails
-tie_right_rails
 draw_tracks
-rect nwell -1.0 $well_bottom [expr {$width + 1.0}] [expr {$y + 1.0}]
+rect nwell -1.7 $well_bottom [expr {$width + 1.7}] [expr {$y + 1.0}]
 
 # Lift RAMP to metal4 on its column
 set ramp_x [dict get $column RAMP]
