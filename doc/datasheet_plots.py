@@ -20,9 +20,9 @@ def run(command):
     subprocess.run(command, cwd=ROOT, check=True)
 
 
-def simulate(name, benches, corners, *extra):
+def simulate(name, benches, corners, *extra, config=CONFIG):
     out = os.path.join(BUILD, name)
-    run(["signoff", "sim", CONFIG, *benches, "--corner", ",".join(corners),
+    run(["signoff", "sim", config, *benches, "--corner", ",".join(corners),
          "--out", out, "-j", "4", *extra])
     return os.path.join(out, "spec")
 
@@ -139,6 +139,21 @@ def plot_square_wave(plt, spec):
     save(figure, "datasheet_square_wave.png", "signoff sim psr --at plot=1, tt")
 
 
+def plot_noise(plt, spec):
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = read_dat(one_file(os.path.join(spec, "noise", corner, "noise.dat")))
+        axis.loglog(data["frequency"], [value * 1e12 for value in data["onoise_spectrum"]],
+                    color=COLOURS[corner], label=corner)
+    axis.set_xlabel("Frequency (Hz)")
+    axis.set_ylabel("IOUT noise (pA/sqrt(Hz))")
+    axis.set_title("Code 32 into the standard load", fontsize=9)
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "datasheet_noise.png", "signoff sim records/iref_datasheet.toml noise")
+
+
 def plot_mismatch(plt, spec):
     paths = sorted(glob.glob(os.path.join(spec, "tempco", "tt*sample*", "tempco.dat")))
     if len(paths) != 30:
@@ -174,6 +189,7 @@ def main():
     supply = simulate("supply", ["supply"], CORNERS, "--at", "plot=1")
     square = simulate("psr", ["psr"], ["tt"], "--at", "plot=1")
     mismatch = simulate("mismatch", ["tempco"], ["tt"], "--samples", "30", "--at", "plot=1")
+    noise = simulate("noise", ["noise"], CORNERS, config="records/iref_datasheet.toml")
 
     # Draw each curve
     plot_temperature(plt, model)
@@ -181,6 +197,7 @@ def main():
     plot_supply(plt, supply)
     plot_square_wave(plt, square)
     plot_mismatch(plt, mismatch)
+    plot_noise(plt, noise)
 
 
 if __name__ == "__main__":
