@@ -13,10 +13,13 @@ FIELDS = ("vds", "vdsat", "vgs", "vth", "id")
 # inverters and MOS capacitors are left out: switches and inverters run
 # far above threshold, capacitors and off devices carry no current. A switch
 # whose source sits well below VDD is not far above threshold, so switches
-# that are meant to sit in triode are named MSW in the schematics.
+# that are meant to sit in triode are named MSW in the schematics. An
+# extracted block keeps no device names, so in the comparator, whose only
+# pfet_01v8 devices are its enable switches, that model marks a switch.
 LEAST_CURRENT = 1e-9
 MOST_OVERDRIVE = 0.4
 SWITCH = ".xmsw"
+SWITCH_MODELS = {"comparator": ":pshort"}
 
 
 def devices(text):
@@ -34,6 +37,11 @@ def devices(text):
                 if name in found:
                     raise ValueError(f"device {name} printed twice, so its name was cut short")
                 found[name] = {}
+        elif words[0] == "model" and names:
+            if len(words) != len(names) + 1:
+                raise ValueError(f"a row of {len(words) - 1} models under {len(names)} devices: {line.strip()}")
+            for name, word in zip(names, words[1:]):
+                found[name]["model"] = word
         elif words[0] in FIELDS and names:
             if len(words) != len(names) + 1:
                 raise ValueError(f"a row of {len(words) - 1} values under {len(names)} devices: {line.strip()}")
@@ -51,8 +59,11 @@ def margins(found):
     """{block: (smallest Vds - Vdsat in mV, device)} over the stack devices of each block."""
     result = {}
     for block, prefix in BLOCKS.items():
+        switch_model = SWITCH_MODELS.get(block)
         stack = {name: values for name, values in found.items()
-                 if name.startswith(prefix) and SWITCH not in name and abs(values["id"]) > LEAST_CURRENT
+                 if name.startswith(prefix) and SWITCH not in name
+                 and not (switch_model and switch_model in values.get("model", ""))
+                 and abs(values["id"]) > LEAST_CURRENT
                  and abs(values["vgs"]) - abs(values["vth"]) < MOST_OVERDRIVE}
         if not stack:
             raise ValueError(f"no stack device of block {block} under {prefix}")

@@ -307,3 +307,58 @@ Ramp loaded by the pair at fs
   flowed in that first stretch. The reset release kicked less than 0.01 fC
   into the ramp.
   Fix: a pair of W 16, L 2 (32 um2 a side), which gives 0.400% at fs.
+
+Driver quarters moved I1
+  Symptom: after the lntc4 driver was split into four W 2.06 um fingers among
+  the NG units, tempco read 51.3% at tt and the untrimmed output fell from
+  5.62 uA to 2.05 uA. LVS passed.
+  Cause: fingers of W 2.06 um fall in another width bin of nfet_01v8_lvt
+  than the W 8.24 um device, so its threshold moved and I1 with it. Id is a
+  small difference of two currents, so it moved about 64%.
+  Fix: the driver stays one W 8.24 um device at the centre of the middle NG
+  row, with that row's units lifted to its centre line. The DC figures are
+  those of the schematic again, to the printed digit.
+
+NG array one I1 copy short
+  Symptom: LVS read the subtracter's I1 copies as W 27.6 um in the layout
+  against 23 um in the schematic.
+  Cause: the outer NG rows were redrawn with four I1 copies each instead of
+  three, so two diode units became copies.
+  Fix: outer rows D A B A B A B A D again, and the middle row D B A B, the
+  driver, B A B D.
+
+Rail joined on the wrong side of a right-hand column
+  Symptom: in the ramp's and the comparator's first layouts, LVS found VDD
+  open and the substrate untied.
+  Cause: ``draw_rails`` ran a rail's metal1 from its column towards the
+  rows' right end, and put the rail's via1 on the left of the column, which
+  only works for a column on the left.
+  Fix: the rail's metal1 reaches past its column on either side, and
+  ``rail_joint`` places the two via1 on the far side of the column from the
+  rows' edge.
+
+Ramp plate wiring counted twice
+  Symptom: the first drawn ramp had 762 fF of wiring from RAMP to VSS (4.6%
+  of the ramp).
+  Cause: metal4 covered the whole top plate, as the kit generator draws it,
+  and Magic counts the metal4 over metal3 under the capm as ordinary wiring
+  although the capm screens it.
+  Fix: each unit is contacted on a 1 um strip at one edge, joined by metal4
+  bridges. The wiring on RAMP is 71 fF, 0.4% of the ramp.
+
+CI budget
+---------
+
+Temperature sweeps solved cold at every point
+  Symptom: a tempco run cost 145 to 183 CPU-seconds, and its run log showed
+  gmin stepping at most points of the three 106-point sweeps.
+  Cause: in the HSPICE mode that signoff starts ngspice in (ngbehavior=hsa),
+  every point of a DC sweep is solved as a new operating point from the
+  junction guesses, not from the point before. One sweep took 42,660 Newton
+  iterations. The mode stays, because without it the sweep differs by 0.27%.
+  Seeds from one operating point at code 32 still left 61 gmin starts and
+  99 s in the code 63 sweep.
+  Fix: ``benches/seeded.py`` solves the operating point at the settings of
+  each sweep, and sets a ``.nodeset`` on every node to it before that sweep,
+  through parameters that ``alterparam`` changes. A run costs 30 CPU-seconds
+  with no gmin stepping, and every figure is unchanged to the printed digit.

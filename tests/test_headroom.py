@@ -38,6 +38,23 @@ class HeadroomTest(unittest.TestCase):
         self.assertAlmostEqual(result["comparator"][0], 250.0, places=6)
         self.assertFalse(".xmsw" in result["comparator"][1])
 
+    def test_extracted_switch_left_out(self):
+        # an extracted comparator names its enable switch x7, and only its
+        # pfet_01v8 model marks it; a stack device of the same numbers counts
+        table = """     device m.xdut.x4.x7.msky130_ m.xdut.x4.x8.msky130_
+      model x4.x7:pshort_model. x4.x8:plowvt_model.
+        vds                  0.05                  0.40
+      vdsat                  0.12                  0.10
+        vgs                  0.80                  0.70
+        vth                  0.50                  0.50
+         id                 1e-06                 1e-06
+"""
+        result = headroom.margins(headroom.devices(self.table + table))
+        self.assertAlmostEqual(result["comparator"][0], 250.0, places=6)
+        swapped = table.replace("x4.x7:pshort", "x4.x7:plowvt")
+        result = headroom.margins(headroom.devices(self.table + swapped))
+        self.assertAlmostEqual(result["comparator"][0], -70.0, places=6)
+
     def test_order_of_devices(self):
         # the same devices listed in the other order give the same worst
         lines = self.table.splitlines()
