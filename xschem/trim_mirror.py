@@ -17,7 +17,6 @@ WU, LU = 0.5, 14      # mirror unit
 WC, LC = 0.84, 0.5    # cascode finger, one per four units
 
 devices = []          # name, model, d, g, s, b, W, L, nf, group, note
-caps = []             # name, value, plus, minus
 count = [0]
 
 
@@ -43,11 +42,9 @@ for title, arr, out, rail, gate in (('IOUT array', 'O', 'IOUT', 'SO', 'VSS'), ('
         dev(title, PFET, rail, gate, 'VDD', 'VDD', 16.65, 0.25, 9, 'rail switch, always on, matches the IRAMP enable')
     else:
         dev(title, PFET, rail, gate, 'VDD', 'VDD', 16.65, 0.25, 9, 'IRAMP enable: 3 mV on, 25 pA off at ff_hot')
-    caps.append((f'Cw_{rail}', '5f', rail, 'VDD'))
     for k in GROUPS:
         x = f'X{arr}{k}'
         w, nf = cascode(k)
-        caps.append((f'Cw_{x}', '5f', x, 'VDD'))
         if k == 48:
             dev(title, LVT, x, 'IDIFF', rail, 'VDD', k * WU, LU, k, 'fixed 48 units')
             dev(title, LVT, out, 'VC', x, 'VDD', w, LC, nf, 'cascode: 0.21 um a unit for low output capacitance')
@@ -62,8 +59,6 @@ for title, arr, out, rail, gate in (('IOUT array', 'O', 'IOUT', 'SO', 'VSS'), ('
         dev(title, NLVT, go, f'C{b}', 'VC', 'VSS', 0.42, 0.5, 1, 'pass: lvt nfet still reaches VC at ss_cold')
         dev(title, PFET, gd, f'C{b}B', 'VDD', 'VDD', 0.42, 0.5, 1, 'pull-up: pfet_01v8, pA into VC when off')
         dev(title, NLVT, gd, f'C{b}B', 'VC', 'VSS', 0.42, 0.5, 1, 'pass: lvt nfet still reaches VC at ss_cold')
-        caps.append((f'Cw_{go}', '5f', go, 'VDD'))
-        caps.append((f'Cw_{gd}', '5f', gd, 'VDD'))
 
 # cascode bias
 dev('cascode bias', LVT, 'NB', 'IDIFF', 'VDD', 'VDD', 2 * WU, LU, 2, 'bias units: two mirror units')
@@ -80,18 +75,11 @@ for i in range(4):
 for a, y in [(f'CODE{b}', f'C{b}B') for b in range(5, -1, -1)] + [('CAL_EN', 'ENB')]:
     dev('code and enable inputs', PFET, y, a, 'VDD', 'VDD', 0.84, 0.35, 1, 'input inverter: pfet_01v8, no leakage at ff_hot')
     dev('code and enable inputs', NFET, y, a, 'VSS', 'VSS', 0.42, 0.15, 1, 'input inverter, minimum size')
-    caps.append((f'Cw_{y}', '5f', y, 'VSS'))
     if y == 'ENB':
         continue
     z = y[:-1]
     dev('code and enable inputs', PFET, z, y, 'VDD', 'VDD', 0.84, 0.35, 1, 'buffer for the cascode gate drivers')
     dev('code and enable inputs', NFET, z, y, 'VSS', 'VSS', 0.42, 0.15, 1, 'buffer, minimum size')
-    caps.append((f'Cw_{z}', '5f', z, 'VSS'))
-
-caps += [('Cw_IOUT', '20f', 'IOUT', 'VSS'), ('Cw_IRAMP', '20f', 'IRAMP', 'VSS'),
-         ('Cw_IDIFF', '20f', 'IDIFF', 'VSS'), ('Cw_GATE', '20f', 'IDIFF', 'VDD'),
-         ('Cw_VC', '20f', 'VC', 'VDD'), ('Cw_SI', '5f', 'SI', 'VDD'),
-         ('Cw_XI', '5f', 'XI', 'VDD'), ('Cw_NB', '5f', 'NB', 'VSS')]
 
 
 EXPLAIN = {
@@ -114,12 +102,6 @@ def schematic():
                 note = f'{title.upper()}. {EXPLAIN.get(title, "")} {note}'.replace('  ', ' ')
             cell.text(note)
             cell.mos(name, model, d, g, s, b, W, L, nf)
-    cell.row()
-    cell.text('WIRE LOADS. IDIFF is the gate line. Its run over the array nwell is loaded to VDD, the run to the core to VSS.')
-    for index, (name, value, plus, minus) in enumerate(caps):
-        if index and index % 12 == 0:
-            cell.row()
-        cell.cap(name, value, plus, minus)
     return cell.render()
 
 
