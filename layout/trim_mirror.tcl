@@ -150,6 +150,8 @@ foreach letters $array index [lsearch -all $array *] {
 channel top $below {IDIFF} VDD nsubdiff "" {}
 
 # Assign the metal3 columns at each edge
+# VDD and VSS must stay on the left, because draw_rails reaches a rail's
+# column only on that side and a right column would leave the rail open.
 columns [concat {VDD VSS IDIFF VC IOUT IRAMP} $unit_nets GR1 DR1 GR2 DR2 GR4 DR4 GR8 DR8 GR16 DR16 GR32 DR32] \
     [concat {ENB CAL_EN} $code_nets GO1 DO1 GO2 DO2 GO4 DO4 GO8 DO8 GO16 DO16 GO32 DO32]
 draw_rails
