@@ -147,20 +147,26 @@ proc connect {channel rail net x from direction} {
     lappend spans($channel,$direction,$net) $x
 }
 
-# Tap the well under a PMOS row on li, through its VDD source stubs
-proc tie_well {name} {
+# Tap the substrate or a well under a row on li, through the row's source
+# stubs on the tap's net
+proc tie_row {name tap net} {
     global base stubs width ties
     set bottom [expr {$base($name) - 1.3}]
-    lappend ties [list nsubdiff $bottom]
-    rect nsubdiff -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.45}]
-    rect nsubdiffcont -0.16 [expr {$bottom + 0.14}] [expr {$width + 0.16}] [expr {$bottom + 0.31}]
+    lappend ties [list $tap $net $bottom]
+    rect $tap -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.45}]
+    rect [expr {$tap eq "psubdiff" ? "psubdiffcont" : "nsubdiffcont"}] -0.16 [expr {$bottom + 0.14}] [expr {$width + 0.16}] [expr {$bottom + 0.31}]
     rect locali -1.5 $bottom [expr {$width + 1.5}] [expr {$bottom + 0.8}]
     foreach stub $stubs($name,down) {
-        lassign $stub net x
-        if {$net eq "VDD"} {
+        lassign $stub stub_net x
+        if {$stub_net eq $net} {
             rect viali [expr {$x - 0.085}] [expr {$bottom + 0.54}] [expr {$x + 0.085}] [expr {$bottom + 0.71}]
         }
     }
+}
+
+# Tap the well under a PMOS row through its VDD source stubs
+proc tie_well {name} {
+    tie_row $name nsubdiff VDD
 }
 
 # Drop the source and drain stubs of a row into the channel below it
@@ -185,8 +191,9 @@ proc columns {left right} {
 }
 
 # Draw the tap rails, each tied to its column, and the rings that join them
-# The rails run out to the rings at both edges, so each kind of tap closes
-# into one ring around its rows: p+ around the NMOS rows, n+ inside the well.
+# The rails run out to both edges, where strips join each rail or row tap to
+# the next one above it of the same kind and net. Rows between them are then
+# ringed: p+ around NMOS rows, n+ inside a well.
 proc draw_rails {} {
     global rails ties width column spans
     foreach rail $rails {
@@ -199,26 +206,21 @@ proc draw_rails {} {
         set reach [expr {$x < 0 ? $x - 1.6 : $x + 1.6}]
         rect metal1 [expr {min($reach, -0.3)}] [expr {$bottom + 0.48}] [expr {max($reach, $width + 0.3)}] [expr {$bottom + 0.77}]
         lappend spans($channel,rail,$net) $x
-        lappend ties [list $tap $bottom]
+        lappend ties [list $tap $net $bottom]
     }
-    foreach tap {psubdiff nsubdiff} contact {psubdiffcont nsubdiffcont} {
-        set ys {}
-        foreach tie $ties {
-            lassign $tie kind level
-            if {$kind eq $tap} {
-                lappend ys $level
+    set previous {}
+    foreach tie [lsort -real -index 2 $ties] {
+        lassign $tie tap net high
+        if {[lrange $previous 0 1] eq [list $tap $net]} {
+            set low [lindex $previous 2]
+            set contact [expr {$tap eq "psubdiff" ? "psubdiffcont" : "nsubdiffcont"}]
+            foreach left [list -1.5 [expr {$width + 1.05}]] {
+                rect $tap $left $low [expr {$left + 0.45}] [expr {$high + 0.45}]
+                rect $contact [expr {$left + 0.14}] [expr {$low + 0.14}] [expr {$left + 0.31}] [expr {$high + 0.31}]
+                rect locali $left $low [expr {$left + 0.45}] [expr {$high + 0.8}]
             }
         }
-        if {[llength $ys] < 2} {
-            continue
-        }
-        set low [tcl::mathfunc::min {*}$ys]
-        set high [expr {[tcl::mathfunc::max {*}$ys] + 0.45}]
-        foreach left [list -1.5 [expr {$width + 1.05}]] {
-            rect $tap $left $low [expr {$left + 0.45}] $high
-            rect $contact [expr {$left + 0.14}] [expr {$low + 0.14}] [expr {$left + 0.31}] [expr {$high - 0.14}]
-            rect locali $left $low [expr {$left + 0.45}] [expr {$high + 0.35}]
-        }
+        set previous $tie
     }
 }
 

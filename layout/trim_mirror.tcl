@@ -3,23 +3,6 @@
 source [file join [file dirname [info script]] rows.tcl]
 begin_block trim_mirror
 
-# Tap the substrate under an NMOS row on li, through its VSS source stubs
-# This is tie_well for the substrate. The channels under the small rows are
-# too tall for their rails to hold latch-up spacing (LU.2, LU.3).
-proc tie_substrate {name} {
-    global base stubs width
-    set bottom [expr {$base($name) - 1.3}]
-    rect psubdiff -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.45}]
-    rect psubdiffcont -0.16 [expr {$bottom + 0.14}] [expr {$width + 0.16}] [expr {$bottom + 0.31}]
-    rect locali -0.3 $bottom [expr {$width + 0.3}] [expr {$bottom + 0.8}]
-    foreach stub $stubs($name,down) {
-        lassign $stub net x
-        if {$net eq "VSS"} {
-            rect viali [expr {$x - 0.085}] [expr {$bottom + 0.54}] [expr {$x + 0.085}] [expr {$bottom + 0.71}]
-        }
-    }
-}
-
 # Mirror units, upper case for IOUT and lower case for IRAMP
 # M is the fixed 48, A to G the bits 0 to 5 with D left out for the dummy.
 set units {
@@ -112,7 +95,7 @@ for {set i 0} {$i < 9} {incr i} {
 channel c0 "" {} VSS psubdiff n1 [concat {NB VC ENB} $code_nets $bit_gates]
 row n1 [concat $inverters_n {{n 0.84 4 VSS NB NB} {n 0.84 4 VSS VC NB} {n 0.84 4 VSS VC NB}} 1.0 $passes]
 drop n1
-tie_substrate n1
+tie_row n1 psubdiff VSS
 
 # Place the small PMOS above the well edge
 channel c1 n1 [concat {NB CAL_EN} $code_nets] VDD nsubdiff p1 [concat {SI SO SR VC ENB} $code_nets $bit_gates]
@@ -158,7 +141,7 @@ draw_rails
 draw_tracks
 
 # Cover the PMOS rows with one n-well
-rect nwell -1.0 $well_bottom [expr {$width + 1.0}] [expr {$y + 1.0}]
+rect nwell -1.7 $well_bottom [expr {$width + 1.7}] [expr {$y + 1.0}]
 
 # Label the ports
 set ports {VDD VSS IDIFF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_EN IOUT IRAMP}
