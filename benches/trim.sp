@@ -1,5 +1,9 @@
 * trim mirror alone: IOUT over the 64 codes
 
+* plot=1 writes the transfer for the datasheet
+.param plot=0
+.csparam plot={plot}
+
 vsupply VDD 0 {vdd}
 x1 VDD 0 IDIFF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 CAL_EN IOUT IRAMP trim_mirror
 
@@ -55,6 +59,13 @@ let inl_lsb = vecmax(abs(iout - line)) / lsb
 let monotonic = vecmin(steps) gt 0
 let iout_32_ua = $iout_32 * 1e6
 let tracking_pct = ($ramp_32 / $iout_32 - 1) * 100
+if plot > 0
+  let code = vector(64)
+  let iout_ua = iout * 1e6
+  set wr_singlescale
+  set wr_vecnames
+  wrdata trim.dat code iout_ua
+end
 print dnl_lsb inl_lsb monotonic iout_32_ua tracking_pct
 .endc
 

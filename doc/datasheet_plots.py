@@ -154,6 +154,26 @@ def plot_noise(plt, spec):
     save(figure, "datasheet_noise.png", "signoff sim records/iref_datasheet.toml noise")
 
 
+def plot_trim(plt, spec):
+    figure, (current_axis, step_axis) = plt.subplots(2, 1, figsize=(6, 4.4), sharex=True)
+    for corner in CORNERS:
+        data = read_dat(one_file(os.path.join(spec, "trim", f"{corner}*", "trim.dat")))
+        codes, current = data["code"], data["iout_ua"]
+        lsb = (current[-1] - current[0]) / (len(current) - 1)
+        current_axis.plot(codes, current, color=COLOURS[corner], label=corner)
+        step_axis.plot(codes[1:], [(current[index] - current[index - 1]) / lsb - 1 for index in range(1, len(current))],
+                       color=COLOURS[corner], linewidth=0.8)
+    current_axis.set_ylabel("IOUT (uA)")
+    current_axis.set_title("Trim mirror alone, IDIFF 1.40 uA, 27 C", fontsize=9)
+    current_axis.grid(True, alpha=0.3)
+    current_axis.legend(fontsize=7)
+    step_axis.set_ylabel("Step error (LSB)")
+    step_axis.set_xlabel("Code")
+    step_axis.grid(True, alpha=0.3)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "datasheet_trim.png", "signoff sim signoff/trim_mirror.toml trim --at plot=1")
+
+
 def plot_mismatch(plt, spec):
     paths = sorted(glob.glob(os.path.join(spec, "tempco", "tt*sample*", "tempco.dat")))
     if len(paths) != 30:
@@ -190,6 +210,7 @@ def main():
     square = simulate("psr", ["psr"], ["tt"], "--at", "plot=1")
     mismatch = simulate("mismatch", ["tempco"], ["tt"], "--samples", "30", "--at", "plot=1")
     noise = simulate("noise", ["noise"], CORNERS, config="records/iref_datasheet.toml")
+    trim = simulate("trim", ["trim"], CORNERS, "--at", "plot=1", config="signoff/trim_mirror.toml")
 
     # Draw each curve
     plot_temperature(plt, model)
@@ -198,6 +219,7 @@ def main():
     plot_square_wave(plt, square)
     plot_mismatch(plt, mismatch)
     plot_noise(plt, noise)
+    plot_trim(plt, trim)
 
 
 if __name__ == "__main__":
