@@ -17,9 +17,9 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_cap_low,ff_hot_cap_high,sf,fs
 CROSSING_BENCHES := startup loop headroom ramp supply tempco powerup
 LOCKED_CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: all netlists lvs layout layout-png sar flow powerup powerup-mismatch model crossings sweeps datasheet datasheet-table check sar-test logic unit-test generated-test clean
+.PHONY: all netlists lvs layout layout-png merged sar flow powerup powerup-mismatch model crossings sweeps datasheet datasheet-table check sar-test logic unit-test generated-test clean
 
-all: netlists lvs layout sar
+all: netlists lvs layout merged sar
 
 netlists: $(NETLISTS)
 
@@ -46,6 +46,13 @@ build/layout/%.mag: layout/%.tcl layout/rows.tcl
 	cp build/layout_work/$*/*.mag build/layout/
 
 layout-png: $(BLOCKS:%=doc/%.png)
+
+# Extract the trim mirror and merge its parallel fingers for the system benches
+merged: build/merged/trim_mirror.spice
+
+build/merged/%.spice: build/layout/%.mag layout/merge_parallel.py netlists
+	signoff extract signoff/$*.toml $*
+	$(PYTHON_EXE) layout/merge_parallel.py build/extracted/$*.spice $@
 
 # Plot a block from the GDS that signoff writes out of the .mag
 doc/%.png: layout/render.py build/layout/%.mag netlists lvs

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "xschem"))
 
 from core_cells import P as SIZES  # noqa: E402
+import seeded  # noqa: E402
 
 GRID_TEMPS = list(range(-20, 86, 5))
 GRID_SUPPLIES = (1.62, 1.8, 1.98)
@@ -296,6 +297,9 @@ def main():
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # Every analysis here is DC, where the wiring capacitors carry no current
+    env = dict(env, SIGNOFF_NETLIST=str(seeded.without_capacitors(env["SIGNOFF_NETLIST"], folder / "dc_cells.spice")))
 
     # Simulate the core and the trim mirror
     grids = simulate_sources(folder, env)

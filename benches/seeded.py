@@ -14,6 +14,10 @@
 #
 # The deck's alter and alterparam lines must not sit inside a control branch
 # or loop, since the first pass runs them unconditionally.
+#
+# Capacitors carry no current at DC, so the netlist is included without them.
+# The extracted blocks hold thousands of wiring capacitors, which the solver
+# would otherwise carry through every point.
 
 import os
 import re
@@ -33,6 +37,23 @@ def defined_cells(path):
     """Names of the subcircuits that a netlist defines."""
     text = Path(path).read_text()
     return {match.lower() for match in re.findall(r"^\.subckt\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)}
+
+
+def without_capacitors(netlist, target):
+    """Write the netlist without its capacitors, for DC analyses only."""
+    lines = Path(netlist).read_text().splitlines()
+    kept, dropping = [], False
+    for line in lines:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        dropping = line[:1] in ("C", "c")
+        if not dropping:
+            kept.append(line)
+    Path(target).write_text("\n".join(kept) + "\n")
+    print(f"dropped {len(lines) - len(kept)} capacitor lines of {netlist} for DC", flush=True)
+    return target
 
 
 def circuit(deck, provided):
@@ -126,17 +147,39 @@ def sweeps(control):
 
 
 def seeded(control, points, names):
-    """Pass 2: the deck's control block, each dc sweep preceded by its seeds."""
-    lines, count = [], 0
+    """Pass 2: the deck's control block, each dc sweep preceded by its seeds.
+
+    The reset that takes the new seeds in also drops every alter since the
+    deck's last reset, so those are made again after it.
+    """
+    lines, count, alters = [], 0, []
     for line in control:
         word = line.split()[0].lower() if line.split() else ""
         if word == "dc":
             lines += [f"alterparam seed_{index}={points[count][name]:.9g}" for index, name in enumerate(names)]
-            lines += ["reset", line]
+            lines += ["reset", *alters, line]
             count += 1
-        else:
-            lines.append(line)
+            continue
+        if word == "reset":
+            alters = []
+        elif word == "alter":
+            alters.append(line)
+        lines.append(line)
     return lines
+
+
+def nodesets(names):
+    """A parameter and a .nodeset for every node, the parameters set before each sweep."""
+    lines = [f".param seed_{index}=0" for index in range(len(names))]
+    return lines + [f".nodeset v({name})={{seed_{index}}}" for index, name in enumerate(names)]
+
+
+def node_names(points):
+    """The nodes of the operating points, which must be the same in each."""
+    names = sorted(points[0])
+    if any(sorted(point) != names for point in points):
+        fail("the operating points of the sweeps name different nodes")
+    return names
 
 
 def main():
@@ -150,21 +193,18 @@ def main():
     deck = Path(sys.argv[1]).resolve()
 
     title, body, control = circuit(deck, defined_cells(netlist))
-    front = [title, f".include {header}", f".include {netlist}", *parameters(body)]
+    dc_netlist = without_capacitors(netlist, folder / "dc_cells.spice")
+    front = [title, f".include {header}", f".include {dc_netlist}", *parameters(body)]
 
     # The operating point at the start of each sweep
     first, count = sweeps(control)
     run(folder, "seed", "\n".join(front + first + [".end", ""]))
     points = [seeds(folder / f"seed_{index}.dat") for index in range(count)]
-    names = sorted(points[0])
-    if any(sorted(point) != names for point in points):
-        fail("the operating points of the sweeps name different nodes")
+    names = node_names(points)
     print(f"seeding {len(names)} nodes for each of {count} sweeps", flush=True)
 
     # The deck, each sweep from its own seeds
-    nodesets = [f".param seed_{index}=0" for index in range(len(names))]
-    nodesets += [f".nodeset v({name})={{seed_{index}}}" for index, name in enumerate(names)]
-    log = run(folder, "sweep", "\n".join(front + nodesets + seeded(control, points, names) + [".end", ""]))
+    log = run(folder, "sweep", "\n".join(front + nodesets(names) + seeded(control, points, names) + [".end", ""]))
     sys.stdout.write(log)
     return 0
 
