@@ -18,36 +18,65 @@ set units {
     D {pl 0.5 14 VDD VDD VDD}
 }
 
-# Unit array, bottom row first
-# Every group except bit 0 is point-symmetric about the centre slot, so each
-# bit's IOUT and IRAMP groups share the centroid of the array. The two single
-# units of bit 0 sit side by side at the centre.
-set array {
-    DMmgGFfmMGgmMEemMGgDD
-    DGMmfFGgmMCcmMGgmMFfD
-    DgmMEemMGgfFMmgGMmbBD
-    DmgGMmeEMmgGFfmMGgmMD
-    DMFfgGMmIIIINcCMmgGMD
-    DmgGMmeEIIIIIMmgGFfmD
-    DMFfgGMmIDAaImMGgfFMD
-    DmfFGgmMIIIIIEemMGgmD
-    DMGgmMCcNIIIImMGgfFMD
-    DMmgGMmfFGgmMEemMGgmD
-    DBbmMGgmMFfgGMmeEMmgD
-    DfFMmgGMmcCMmgGFfmMGD
-    DDgGMmeEMmgGMmfFGgmMD
+# Unit array, bottom half and centre row
+# The large groups fill whole rows, IOUT and IRAMP rows taking turns, so
+# their channels need two tracks. The small bits, the input units and NB sit
+# in the rows next to the centre.
+set half {
+    DMMMMMMMD
+    DmmmmmmmD
+    DGGGGGGGD
+    DgggggggD
+    DMMMMMMMD
+    DmmmmmmmD
+    DFFFFFFFD
+    DfffffffD
+    DMMMMMMMD
+    DmmmmmmmD
+    DGGGGGGGD
+    DgggggggD
+    DmgFmfgmD
+    DMEGMGEMD
+    DecebeceD
+    DIECBCEID
+    DIIINIIID
+}
+set centre DIIDAaIID
+
+# Turn the bottom half about the centre slot to make the top half
+# Every group except bit 0 is then point-symmetric about the centre slot, so
+# each bit's IOUT and IRAMP groups share the centroid of the array. The two
+# single units of bit 0 sit side by side at the centre.
+set array [concat $half [list $centre]]
+foreach letters [lreverse $half] {
+    lappend array [string reverse $letters]
 }
 
 set bits {{1 0} {2 1} {4 2} {8 3} {16 4} {32 5}}
-set unit_nets {SO SR SI XI NB XO48 XR48 XO1 XR1 XO2 XR2 XO4 XR4 XO8 XR8 XO16 XR16 XO32 XR32}
 set bit_gates {}
 foreach pair $bits {
     lassign $pair k b
     lappend bit_gates GO$k DO$k GR$k DR$k
 }
 set code_nets {}
+set decoded_nets {}
 foreach b {5 4 3 2 1 0} {
     lappend code_nets CODE$b C${b}B C$b
+    lappend decoded_nets C${b}B C$b
+}
+
+# List the source and drain nets of a row of units, rail left out
+proc unit_nets {units letters} {
+    set nets {}
+    foreach letter [split $letters ""] {
+        lassign [dict get $units $letter] kind w l left right
+        foreach net [list $left $right] {
+            if {$net ne "VDD" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
 }
 
 # Collect the code inverters, pull-ups and pass devices
@@ -69,21 +98,28 @@ foreach arr {O R} {
     }
 }
 
-# Collect the cascodes, IOUT and IRAMP fingers side by side
-set cascodes {{pl 0.84 0.5 VDD VDD VDD}}
+# Collect the cascodes on VC, IOUT and IRAMP fingers side by side
+set dummy {pl 0.84 0.5 VDD VDD VDD}
+set fixed_cascodes [list $dummy]
 for {set i 0} {$i < 5} {incr i} {
-    lappend cascodes {pl 0.84 0.5 XI IDIFF VC}
+    lappend fixed_cascodes {pl 0.84 0.5 XI IDIFF VC}
 }
 for {set i 0} {$i < 12} {incr i} {
-    lappend cascodes {pl 0.84 0.5 XO48 IOUT VC} {pl 0.84 0.5 XR48 IRAMP VC}
+    lappend fixed_cascodes {pl 0.84 0.5 XO48 IOUT VC} {pl 0.84 0.5 XR48 IRAMP VC}
 }
+lappend fixed_cascodes $dummy
+
+# Collect the cascodes and steering devices of the bits
+set bit_cascodes [list $dummy]
+set bit_drains {IOUT IRAMP VSS}
 foreach {k w fingers} {1 0.42 1 2 0.42 1 4 0.84 1 8 0.84 2 16 0.84 4 32 0.84 8} {
     for {set i 0} {$i < $fingers} {incr i} {
-        lappend cascodes [list pl $w 0.5 XO$k IOUT GO$k] [list pl $w 0.5 XR$k IRAMP GR$k] \
+        lappend bit_cascodes [list pl $w 0.5 XO$k IOUT GO$k] [list pl $w 0.5 XR$k IRAMP GR$k] \
             [list pl $w 0.5 XO$k VSS DO$k] [list pl $w 0.5 XR$k VSS DR$k]
     }
+    lappend bit_drains XO$k XR$k
 }
-lappend cascodes {pl 0.84 0.5 VDD VDD VDD}
+lappend bit_cascodes $dummy
 
 # Collect the rail switches, SO and SR fingers alternating
 set switches {{p 1.5 0.25 VDD SI VSS} {p 1.5 0.25 VDD SI VSS}}
@@ -92,51 +128,73 @@ for {set i 0} {$i < 9} {incr i} {
 }
 
 # Place the NMOS: code inverters, cascode bias and pass devices
-channel c0 "" {} VSS psubdiff n1 [concat {NB VC ENB} $code_nets $bit_gates]
+channel c0 "" {} VSS psubdiff n1 [concat {NB VC ENB} $decoded_nets $bit_gates]
 row n1 [concat $inverters_n {{n 0.84 4 VSS NB NB} {n 0.84 4 VSS VC NB} {n 0.84 4 VSS VC NB}} 1.0 $passes]
 drop n1
 tie_row n1 psubdiff VSS
 
 # Place the small PMOS above the well edge
-channel c1 n1 [concat {NB CAL_EN} $code_nets] VDD nsubdiff p1 [concat {SI SO SR VC ENB} $code_nets $bit_gates]
+channel c1 n1 [concat {NB CAL_EN} $code_nets] VDD nsubdiff p1 [concat {SI SO SR VC ENB} $decoded_nets $bit_gates]
 set well_bottom [expr {[lindex $rails end 3] - 0.4}]
 row p1 [concat $switches $inverters_p $pullups 1.0 {{pl 1.25 14 VDD VC VC}}]
 drop p1
 tie_well p1
 
-# Place the cascodes
-channel c2 p1 [concat {VSS ENB VC CAL_EN} $code_nets] VDD nsubdiff p2 [concat {XI IDIFF IOUT IRAMP VSS} [lrange $unit_nets 5 end]]
-row p2 $cascodes
+# Place the cascodes, those on VC first
+channel c2 p1 [concat {VSS ENB VC CAL_EN} $code_nets] VDD nsubdiff p2 {XI IDIFF XO48 IOUT XR48 IRAMP}
+row p2 $fixed_cascodes
 drop p2
+channel c3 p2 {VC} VDD nsubdiff p3 $bit_drains
+row p3 $bit_cascodes
+drop p3
 
 # Place the decoupling of the gate line and VC
-channel c3 p2 [concat {VC} $bit_gates] VDD nsubdiff p3 {}
+channel c4 p3 $bit_gates VDD nsubdiff p4 {}
 set decaps {}
 for {set i 0} {$i < 20} {incr i} {
     lappend decaps [list pl 10 5 VDD VDD [expr {$i < 4 ? "IDIFF" : "VC"}]]
 }
-row p3 $decaps
-drop p3
+row p4 $decaps
+drop p4
 
 # Place the unit array
-# Every channel between unit rows holds the same tracks, so the rows keep
-# one pitch and the symmetry of the slots holds in microns.
-set below p3
+# A channel holds the tracks of the row above it, padded to the count of the
+# row below, so the pitch under each row equals the pitch over its mirror
+# image and the rows stay symmetric in y.
+set below p4
 set gates {IDIFF VC}
+set previous 0
 foreach letters $array index [lsearch -all $array *] {
-    channel u$index $below $gates VDD nsubdiff a$index $unit_nets
+    set nets [unit_nets $units $letters]
+    set count [llength $nets]
+    for {set spare $count} {$spare < $previous} {incr spare} {
+        lappend nets spare$spare
+    }
+    channel u$index $below $gates VDD nsubdiff a$index $nets
     row a$index [pattern $units $letters unit]
     drop a$index
     set below a$index
     set gates {IDIFF}
+    set previous $count
 }
 channel top $below {IDIFF} VDD nsubdiff "" {}
 
-# Assign the metal3 columns at each edge
-# VDD and VSS must stay on the left, because draw_rails reaches a rail's
-# column only on that side and a right column would leave the rail open.
-columns [concat {VDD VSS IDIFF VC IOUT IRAMP} $unit_nets GR1 DR1 GR2 DR2 GR4 DR4 GR8 DR8 GR16 DR16 GR32 DR32] \
-    [concat {ENB CAL_EN} $code_nets GO1 DO1 GO2 DO2 GO4 DO4 GO8 DO8 GO16 DO16 GO32 DO32]
+# Assign the metal3 columns
+# The array nets climb over the dummy slots at the row ends, where the metal
+# covers no matched unit. The nets of the small devices never reach the
+# array, so their columns stay over the rows below it.
+proc place_columns {nets x step} {
+    global column
+    foreach net $nets {
+        dict set column $net $x
+        set x [expr {$x + $step}]
+    }
+}
+set column {}
+place_columns {VDD SO SI XI XO48 XO32 XO16 XO8 XO4 XO2 XO1} 1.0 0.8
+place_columns {IDIFF NB SR XR48 XR32 XR16 XR8 XR4 XR2 XR1} [expr {$width - 1.0}] -0.8
+place_columns [concat {CAL_EN ENB} $code_nets {VSS VC IOUT IRAMP}] 17.0 0.8
+place_columns $bit_gates 50.0 0.8
 draw_rails
 draw_tracks
 
