@@ -418,43 +418,3 @@ C {lab_pin.sym} 820 1250 0 0 {name=l305 lab=CMP}
 C {lab_pin.sym} 780 1280 0 0 {name=l306 lab=ENB}
 C {lab_pin.sym} 820 1310 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 820 1280 0 0 {name=l308 lab=VSS}
-T {wire loads: 5 fF on inner nets, 20 fF on CMP, which leaves the block} -20 1480 0 0 0.2 0.2 {}
-C {capa.sym} 0 1570 0 0 {name=Cw_ENB value=5f m=1}
-C {lab_pin.sym} 0 1540 0 0 {name=l309 lab=ENB}
-C {lab_pin.sym} 0 1600 0 0 {name=l310 lab=VSS}
-C {capa.sym} 160 1570 0 0 {name=Cw_EN value=5f m=1}
-C {lab_pin.sym} 160 1540 0 0 {name=l311 lab=EN}
-C {lab_pin.sym} 160 1600 0 0 {name=l312 lab=VSS}
-C {capa.sym} 320 1570 0 0 {name=Cw_BU value=5f m=1}
-C {lab_pin.sym} 320 1540 0 0 {name=l313 lab=BU}
-C {lab_pin.sym} 320 1600 0 0 {name=l314 lab=VSS}
-C {capa.sym} 480 1570 0 0 {name=Cw_NB value=5f m=1}
-C {lab_pin.sym} 480 1540 0 0 {name=l315 lab=NB}
-C {lab_pin.sym} 480 1600 0 0 {name=l316 lab=VSS}
-C {capa.sym} 640 1570 0 0 {name=Cw_PB value=5f m=1}
-C {lab_pin.sym} 640 1540 0 0 {name=l317 lab=PB}
-C {lab_pin.sym} 640 1600 0 0 {name=l318 lab=VSS}
-C {capa.sym} 800 1570 0 0 {name=Cw_TAIL value=5f m=1}
-C {lab_pin.sym} 800 1540 0 0 {name=l319 lab=TAIL}
-C {lab_pin.sym} 800 1600 0 0 {name=l320 lab=VSS}
-C {capa.sym} 960 1570 0 0 {name=Cw_DA value=5f m=1}
-C {lab_pin.sym} 960 1540 0 0 {name=l321 lab=DA}
-C {lab_pin.sym} 960 1600 0 0 {name=l322 lab=VSS}
-C {capa.sym} 1120 1570 0 0 {name=Cw_DB value=5f m=1}
-C {lab_pin.sym} 1120 1540 0 0 {name=l323 lab=DB}
-C {lab_pin.sym} 1120 1600 0 0 {name=l324 lab=VSS}
-C {capa.sym} 1280 1570 0 0 {name=Cw_X value=5f m=1}
-C {lab_pin.sym} 1280 1540 0 0 {name=l325 lab=X}
-C {lab_pin.sym} 1280 1600 0 0 {name=l326 lab=VSS}
-C {capa.sym} 1440 1570 0 0 {name=Cw_Y value=5f m=1}
-C {lab_pin.sym} 1440 1540 0 0 {name=l327 lab=Y}
-C {lab_pin.sym} 1440 1600 0 0 {name=l328 lab=VSS}
-C {capa.sym} 1600 1570 0 0 {name=Cw_NOR value=5f m=1}
-C {lab_pin.sym} 1600 1540 0 0 {name=l329 lab=NOR}
-C {lab_pin.sym} 1600 1600 0 0 {name=l330 lab=VSS}
-C {capa.sym} 1760 1570 0 0 {name=Cw_PX value=5f m=1}
-C {lab_pin.sym} 1760 1540 0 0 {name=l331 lab=PX}
-C {lab_pin.sym} 1760 1600 0 0 {name=l332 lab=VSS}
-C {capa.sym} 1920 1570 0 0 {name=Cw_CMP value=20f m=1}
-C {lab_pin.sym} 1920 1540 0 0 {name=l333 lab=CMP}
-C {lab_pin.sym} 1920 1600 0 0 {name=l334 lab=VSS}
