@@ -4,9 +4,12 @@
 
 vsupply VDD 0 {vdd}
 
-* BIAS from a diode of the core's unit size
+* BIAS from one lntc5 unit at its share of the line
+* Each lntc5 unit on BIAS carries I2 / 10, so the diode takes 166 nA. With all
+* of I2 (1.66 uA) in one unit the tail runs ten times fast, and the early trip
+* that is built in makes the delay negative.
 xbias BIAS BIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-ibias BIAS 0 1.66u
+ibias BIAS 0 166n
 
 * INN held at 0.6 V, INP rising at 0.3 V/us through 0.6 V at 1 us
 vinn inn_source 0 0.6

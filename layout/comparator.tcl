@@ -60,79 +60,85 @@ set leg {
     D {pl 4 8 VDD VDD VDD}
 }
 
-# Second-stage PMOS mirror
+# Second-stage PMOS mirror, not interleaved, so that the drains on X lie together
 set load2 {
     A {pl 2 2 VDD PX PX}
     B {pl 2.2 2 VDD X PX}
     D {pl 2.2 2 VDD VDD VDD}
 }
 
+# Place the second-stage mirror, the output stage and the enable inverters
+# The second stage sits at the bottom, next to its NMOS and to the left-hand
+# columns, so that X and PX stay short. Wiring on X sets most of the delay,
+# so its tracks and column lie between nets that hold still while CMP turns.
+channel c0 "" {} VDD nsubdiff p1 {X EN PX ENB Y PB NOR CMP}
+set low_well_bottom [expr {[lindex $rails end 3] - 0.3}]
+row p1 [concat {{pl 2.2 2 VDD VDD VDD} {pl 0.42 2 VDD Y X} {pl 0.84 1 NOR CMP Y}} \
+    [pattern $load2 BBBAAAD] {
+    {pl 0.42 1 VDD ENB CAL_EN} {pl 0.42 1 VDD EN ENB}
+    1.0
+    {p 0.84 0.5 VDD NOR ENB} {p 0.42 0.5 VDD PX EN}
+    {p 0.42 0.5 VDD PB EN} {p 0.42 0.5 VDD VDD VDD}
+}]
+drop p1
+set low_well_top [expr {$base(p1) + 2.8}]
+
 # Place the loads in common centroid
-channel c0 "" {} VSS psubdiff n1 {DA DB X PX}
-row n1 [pattern $loads DCEABXYBAECD loads]
+channel c1 p1 {X VDD PX CAL_EN Y ENB EN} VSS psubdiff n1 {X PX DA DB}
+row n1 [pattern $loads DABCEXYECBAD loads]
 drop n1
 
-# Place the bias mirror, the output NMOS and the enable switches
-channel c1 n1 {DA DB} VSS psubdiff n2 {NB PB TAIL X ENB EN Y CMP}
-row n2 [concat [pattern $mirror DNRRND] 1.0 {
-    {nl 1 0.5 VSS Y X}
+# Place the output NMOS, the enable switches and the bias mirror
+channel c2 n1 {DA DB} VSS psubdiff n2 {X ENB Y EN NB CMP TAIL PB}
+row n2 [concat {
+    {nl 1 0.5 VSS VSS VSS} {nl 1 0.5 VSS Y X}
     1.0
-    {n 0.42 0.15 VSS NB ENB} {n 0.42 0.15 VSS TAIL ENB} {n 0.42 0.15 VSS X ENB}
+    {n 0.42 0.15 VSS X ENB} {n 0.42 0.15 VSS CMP Y} {n 0.42 0.15 VSS CMP ENB}
     {n 0.42 0.15 VSS ENB CAL_EN} {n 0.42 0.15 VSS EN ENB}
-    {n 0.42 0.15 VSS CMP Y} {n 0.42 0.15 VSS CMP ENB}
-    {n 0.42 0.15 VSS VSS VSS}
-}]
+    {n 0.42 0.15 VSS NB ENB} {n 0.42 0.15 VSS TAIL ENB}
+} [pattern $mirror DNRRND]]
 drop n2
 
 # Place the input pair in a well of its own
-channel c2 n2 {NB ENB CAL_EN X Y} VSS psubdiff p1 {DA DB TAIL}
+channel c3 n2 {X ENB Y CAL_EN NB} VSS psubdiff p2 {DA DB TAIL}
 set y [expr {$y + 1.5}]
-row p1 [pattern $pair DABBABAABD pair]
-drop p1
-tie_well_to p1 TAIL
-set pair_well [list [expr {$base(p1) - 1.6}] [expr {$base(p1) + 4.6}] [expr {$width + 1.0}]]
+row p2 [pattern $pair DABBABAABD pair]
+drop p2
+tie_well_to p2 TAIL
+set pair_well [list [expr {$base(p2) - 1.6}] [expr {$base(p2) + 4.6}] [expr {$width + 1.0}]]
 
 # Place the tail units in four rows above the pair
-channel c3 p1 {INP INN TAIL} VDD nsubdiff t1 {TAIL}
+channel c4 p2 {INP INN TAIL} VDD nsubdiff t1 {TAIL}
 set well_bottom [expr {[lindex $rails end 3] - 0.3}]
 row t1 [pattern $tail DTTTTTTTTTD]
 drop t1
-channel c4 t1 {PB} VDD nsubdiff t2 {TAIL}
+channel c5 t1 {PB} VDD nsubdiff t2 {TAIL}
 row t2 [pattern $tail DTTTTTTTTTD]
 drop t2
-channel c5 t2 {PB} VDD nsubdiff t3 {TAIL}
+channel c6 t2 {PB} VDD nsubdiff t3 {TAIL}
 row t3 [pattern $tail DTTTTTTTTTD]
 drop t3
-channel c6 t3 {PB} VDD nsubdiff t4 {TAIL PB}
+channel c7 t3 {PB} VDD nsubdiff t4 {TAIL PB}
 row t4 [pattern $tail DTTTTPTTTTTD]
 drop t4
 
 # Place the BIAS leg and its switch
-channel c7 t4 {PB} VDD nsubdiff p2 {BU NB}
-row p2 [concat [pattern $leg DBBD] 1.0 {
+channel c8 t4 {PB} VDD nsubdiff p3 {BU NB}
+row p3 [concat [pattern $leg DBBD] 1.0 {
     {p 1 0.5 BU NB ENB} {p 1 0.5 VDD VDD VDD}
 }]
-drop p2
-
-# Place the second-stage mirror, the output stage and the enable inverters
-channel c8 p2 {BIAS ENB} VDD nsubdiff p3 {PX X PB EN ENB Y NOR CMP}
-row p3 [concat [pattern $load2 DABBAABD] 1.0 {
-    {pl 0.42 1 VDD ENB CAL_EN} {pl 0.42 1 VDD EN ENB}
-    {pl 0.42 2 VDD Y X} {pl 0.84 1 NOR CMP Y}
-    1.0
-    {p 0.42 0.5 VDD PB EN} {p 0.42 0.5 VDD PX EN}
-    {p 0.84 0.5 VDD NOR ENB} {p 0.42 0.5 VDD VDD VDD}
-}]
 drop p3
-channel c9 p3 {PX X CAL_EN ENB EN Y} VDD nsubdiff "" {}
+channel c9 p3 {BIAS ENB} VDD nsubdiff "" {}
 
 # Assign the metal3 columns at each edge
-columns {VSS VDD INP INN DA DB TAIL CAL_EN BIAS} \
-    {CMP PB NB X PX Y ENB EN}
+# The rails reach only columns on the left, so VSS and VDD stay there.
+columns {X PX Y VSS VDD EN ENB CAL_EN CMP DA DB} {INP INN TAIL PB NB BIAS}
 draw_rails
 draw_tracks
 
-# Cover the pair with its own well and the other PMOS rows with one well
+# Cover the second stage and the pair with wells of their own, and the tail
+# and BIAS leg with one more
+rect nwell -1.0 $low_well_bottom [expr {$width + 1.0}] $low_well_top
 lassign $pair_well bottom top right
 rect nwell -1.0 $bottom $right $top
 rect nwell -1.0 $well_bottom [expr {$width + 1.0}] [expr {$y + 1.0}]
