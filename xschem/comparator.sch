@@ -358,18 +358,18 @@ C {lab_pin.sym} 980 880 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 940 910 0 0 {name=l262 lab=PX}
 C {lab_pin.sym} 980 940 0 0 {name=l263 lab=PX}
 C {lab_pin.sym} 980 910 0 0 {name=l264 lab=VDD}
-T {output side 10% wider: with the mirror drain offset the trip leads by about 7.6 mV at tt with the W 16 pair, which cancels most of the lag on the ramp} 1100 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB1 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output side 12.5% wider: with the mirror drain offset the trip leads by about 8.4 mV at tt with the W 16 pair, which cancels most of the lag on the ramp. At 10% the drawn layout missed 25 ns at ss_cold, and ff_hot still decides about 4 ns after the crossing} 1100 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB1 L=2 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 880 0 0 {name=l265 lab=VDD}
 C {lab_pin.sym} 1100 910 0 0 {name=l266 lab=PX}
 C {lab_pin.sym} 1140 940 0 0 {name=l267 lab=X}
 C {lab_pin.sym} 1140 910 0 0 {name=l268 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 910 0 0 {name=MMB2 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 910 0 0 {name=MMB2 L=2 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 880 0 0 {name=l269 lab=VDD}
 C {lab_pin.sym} 1260 910 0 0 {name=l270 lab=PX}
 C {lab_pin.sym} 1300 940 0 0 {name=l271 lab=X}
 C {lab_pin.sym} 1300 910 0 0 {name=l272 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 910 0 0 {name=MMB3 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 910 0 0 {name=MMB3 L=2 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 880 0 0 {name=l273 lab=VDD}
 C {lab_pin.sym} 1420 910 0 0 {name=l274 lab=PX}
 C {lab_pin.sym} 1460 940 0 0 {name=l275 lab=X}
@@ -386,13 +386,13 @@ C {lab_pin.sym} 1780 880 0 0 {name=l281 lab=X}
 C {lab_pin.sym} 1740 910 0 0 {name=l282 lab=ENB}
 C {lab_pin.sym} 1780 940 0 0 {name=l283 lab=VSS}
 C {lab_pin.sym} 1780 910 0 0 {name=l284 lab=VSS}
-T {detector: weak L 2 pull-up, lvt pull-down, trips near 0.5 V} -20 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MO1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {detector: weak L 1 pull-up, lvt W 2 pull-down, trips near 0.5 V. The shorter pull-up halves its gate on X and the wider pull-down lowers the trip, which saves about 2 ns at ss_cold on the drawn layout} -20 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MO1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l285 lab=VDD}
 C {lab_pin.sym} -20 1280 0 0 {name=l286 lab=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l287 lab=Y}
 C {lab_pin.sym} 20 1280 0 0 {name=l288 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1280 0 0 {name=MO2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1280 0 0 {name=MO2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 1250 0 0 {name=l289 lab=Y}
 C {lab_pin.sym} 140 1280 0 0 {name=l290 lab=X}
 C {lab_pin.sym} 180 1310 0 0 {name=l291 lab=VSS}
