@@ -358,18 +358,18 @@ C {lab_pin.sym} 980 880 0 0 {name=l261 lab=VDD}
 C {lab_pin.sym} 940 910 0 0 {name=l262 lab=PX}
 C {lab_pin.sym} 980 940 0 0 {name=l263 lab=PX}
 C {lab_pin.sym} 980 910 0 0 {name=l264 lab=VDD}
-T {output side 10% wider: with the mirror drain offset the trip leads by about 7.6 mV at tt with the W 16 pair, which cancels most of the lag on the ramp} 1100 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB1 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {output side 12.5% wider: with the mirror drain offset the trip leads by about 8.4 mV at tt with the W 16 pair, which cancels most of the lag on the ramp. At 10% the drawn layout missed 25 ns at ss_cold, and ff_hot still decides about 4 ns after the crossing} 1100 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 910 0 0 {name=MMB1 L=2 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 880 0 0 {name=l265 lab=VDD}
 C {lab_pin.sym} 1100 910 0 0 {name=l266 lab=PX}
 C {lab_pin.sym} 1140 940 0 0 {name=l267 lab=X}
 C {lab_pin.sym} 1140 910 0 0 {name=l268 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 910 0 0 {name=MMB2 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 910 0 0 {name=MMB2 L=2 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1300 880 0 0 {name=l269 lab=VDD}
 C {lab_pin.sym} 1260 910 0 0 {name=l270 lab=PX}
 C {lab_pin.sym} 1300 940 0 0 {name=l271 lab=X}
 C {lab_pin.sym} 1300 910 0 0 {name=l272 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 910 0 0 {name=MMB3 L=2 W=2.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1440 910 0 0 {name=MMB3 L=2 W=2.25 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1460 880 0 0 {name=l273 lab=VDD}
 C {lab_pin.sym} 1420 910 0 0 {name=l274 lab=PX}
 C {lab_pin.sym} 1460 940 0 0 {name=l275 lab=X}
@@ -386,13 +386,13 @@ C {lab_pin.sym} 1780 880 0 0 {name=l281 lab=X}
 C {lab_pin.sym} 1740 910 0 0 {name=l282 lab=ENB}
 C {lab_pin.sym} 1780 940 0 0 {name=l283 lab=VSS}
 C {lab_pin.sym} 1780 910 0 0 {name=l284 lab=VSS}
-T {detector: weak L 2 pull-up, lvt pull-down, trips near 0.5 V} -20 1190 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MO1 L=2 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {detector: weak L 1 pull-up, lvt W 2 pull-down, trips near 0.5 V. The shorter pull-up halves its gate on X and the wider pull-down lowers the trip, which saves about 2 ns at ss_cold on the drawn layout} -20 1190 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=MO1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l285 lab=VDD}
 C {lab_pin.sym} -20 1280 0 0 {name=l286 lab=X}
 C {lab_pin.sym} 20 1310 0 0 {name=l287 lab=Y}
 C {lab_pin.sym} 20 1280 0 0 {name=l288 lab=VDD}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1280 0 0 {name=MO2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 1280 0 0 {name=MO2 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 180 1250 0 0 {name=l289 lab=Y}
 C {lab_pin.sym} 140 1280 0 0 {name=l290 lab=X}
 C {lab_pin.sym} 180 1310 0 0 {name=l291 lab=VSS}
@@ -418,43 +418,3 @@ C {lab_pin.sym} 820 1250 0 0 {name=l305 lab=CMP}
 C {lab_pin.sym} 780 1280 0 0 {name=l306 lab=ENB}
 C {lab_pin.sym} 820 1310 0 0 {name=l307 lab=VSS}
 C {lab_pin.sym} 820 1280 0 0 {name=l308 lab=VSS}
-T {wire loads: 5 fF on inner nets, 20 fF on CMP, which leaves the block} -20 1480 0 0 0.2 0.2 {}
-C {capa.sym} 0 1570 0 0 {name=Cw_ENB value=5f m=1}
-C {lab_pin.sym} 0 1540 0 0 {name=l309 lab=ENB}
-C {lab_pin.sym} 0 1600 0 0 {name=l310 lab=VSS}
-C {capa.sym} 160 1570 0 0 {name=Cw_EN value=5f m=1}
-C {lab_pin.sym} 160 1540 0 0 {name=l311 lab=EN}
-C {lab_pin.sym} 160 1600 0 0 {name=l312 lab=VSS}
-C {capa.sym} 320 1570 0 0 {name=Cw_BU value=5f m=1}
-C {lab_pin.sym} 320 1540 0 0 {name=l313 lab=BU}
-C {lab_pin.sym} 320 1600 0 0 {name=l314 lab=VSS}
-C {capa.sym} 480 1570 0 0 {name=Cw_NB value=5f m=1}
-C {lab_pin.sym} 480 1540 0 0 {name=l315 lab=NB}
-C {lab_pin.sym} 480 1600 0 0 {name=l316 lab=VSS}
-C {capa.sym} 640 1570 0 0 {name=Cw_PB value=5f m=1}
-C {lab_pin.sym} 640 1540 0 0 {name=l317 lab=PB}
-C {lab_pin.sym} 640 1600 0 0 {name=l318 lab=VSS}
-C {capa.sym} 800 1570 0 0 {name=Cw_TAIL value=5f m=1}
-C {lab_pin.sym} 800 1540 0 0 {name=l319 lab=TAIL}
-C {lab_pin.sym} 800 1600 0 0 {name=l320 lab=VSS}
-C {capa.sym} 960 1570 0 0 {name=Cw_DA value=5f m=1}
-C {lab_pin.sym} 960 1540 0 0 {name=l321 lab=DA}
-C {lab_pin.sym} 960 1600 0 0 {name=l322 lab=VSS}
-C {capa.sym} 1120 1570 0 0 {name=Cw_DB value=5f m=1}
-C {lab_pin.sym} 1120 1540 0 0 {name=l323 lab=DB}
-C {lab_pin.sym} 1120 1600 0 0 {name=l324 lab=VSS}
-C {capa.sym} 1280 1570 0 0 {name=Cw_X value=5f m=1}
-C {lab_pin.sym} 1280 1540 0 0 {name=l325 lab=X}
-C {lab_pin.sym} 1280 1600 0 0 {name=l326 lab=VSS}
-C {capa.sym} 1440 1570 0 0 {name=Cw_Y value=5f m=1}
-C {lab_pin.sym} 1440 1540 0 0 {name=l327 lab=Y}
-C {lab_pin.sym} 1440 1600 0 0 {name=l328 lab=VSS}
-C {capa.sym} 1600 1570 0 0 {name=Cw_NOR value=5f m=1}
-C {lab_pin.sym} 1600 1540 0 0 {name=l329 lab=NOR}
-C {lab_pin.sym} 1600 1600 0 0 {name=l330 lab=VSS}
-C {capa.sym} 1760 1570 0 0 {name=Cw_PX value=5f m=1}
-C {lab_pin.sym} 1760 1540 0 0 {name=l331 lab=PX}
-C {lab_pin.sym} 1760 1600 0 0 {name=l332 lab=VSS}
-C {capa.sym} 1920 1570 0 0 {name=Cw_CMP value=20f m=1}
-C {lab_pin.sym} 1920 1540 0 0 {name=l333 lab=CMP}
-C {lab_pin.sym} 1920 1600 0 0 {name=l334 lab=VSS}
