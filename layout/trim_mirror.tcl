@@ -98,28 +98,38 @@ foreach arr {O R} {
     }
 }
 
-# Collect the cascodes on VC, IOUT and IRAMP fingers side by side
+# Collect the cascodes on VC, the IOUT fingers nearest the IOUT column
+# IOUT's tracks run over the well, and every femtofarad from IOUT to VDD or
+# to a node that follows VDD puts charge into the output at each supply edge.
+# The IOUT fingers therefore sit together, so that IOUT's tracks stay short.
 set dummy {pl 0.84 0.5 VDD VDD VDD}
 set fixed_cascodes [list $dummy]
 for {set i 0} {$i < 5} {incr i} {
     lappend fixed_cascodes {pl 0.84 0.5 XI IDIFF VC}
 }
 for {set i 0} {$i < 12} {incr i} {
-    lappend fixed_cascodes {pl 0.84 0.5 XO48 IOUT VC} {pl 0.84 0.5 XR48 IRAMP VC}
+    lappend fixed_cascodes {pl 0.84 0.5 XO48 IOUT VC}
+}
+for {set i 0} {$i < 12} {incr i} {
+    lappend fixed_cascodes {pl 0.84 0.5 XR48 IRAMP VC}
 }
 lappend fixed_cascodes $dummy
 
-# Collect the cascodes and steering devices of the bits
+# Collect the cascodes and steering devices of the bits, IOUT fingers first
 set bit_cascodes [list $dummy]
-set bit_drains {IOUT IRAMP VSS}
+set bit_drains {}
+set ramp_cascodes {}
+set dump_cascodes {}
 foreach {k w fingers} {1 0.42 1 2 0.42 1 4 0.84 1 8 0.84 2 16 0.84 4 32 0.84 8} {
     for {set i 0} {$i < $fingers} {incr i} {
-        lappend bit_cascodes [list pl $w 0.5 XO$k IOUT GO$k] [list pl $w 0.5 XR$k IRAMP GR$k] \
-            [list pl $w 0.5 XO$k VSS DO$k] [list pl $w 0.5 XR$k VSS DR$k]
+        lappend bit_cascodes [list pl $w 0.5 XO$k IOUT GO$k]
+        lappend ramp_cascodes [list pl $w 0.5 XR$k IRAMP GR$k]
+        lappend dump_cascodes [list pl $w 0.5 XO$k VSS DO$k] [list pl $w 0.5 XR$k VSS DR$k]
     }
     lappend bit_drains XO$k XR$k
 }
-lappend bit_cascodes $dummy
+set bit_cascodes [concat $bit_cascodes $ramp_cascodes $dump_cascodes [list $dummy]]
+lappend bit_drains VSS IRAMP IOUT
 
 # Collect the rail switches, SO and SR fingers alternating
 set switches {{p 1.5 0.25 VDD SI VSS} {p 1.5 0.25 VDD SI VSS}}
@@ -141,7 +151,7 @@ drop p1
 tie_well p1
 
 # Place the cascodes, those on VC first
-channel c2 p1 [concat {VSS ENB VC CAL_EN} $code_nets] VDD nsubdiff p2 {XI IDIFF XO48 IOUT XR48 IRAMP}
+channel c2 p1 [concat {VSS ENB VC CAL_EN} $code_nets] VDD nsubdiff p2 {XI IDIFF XO48 XR48 IRAMP IOUT}
 row p2 $fixed_cascodes
 drop p2
 channel c3 p2 {VC} VDD nsubdiff p3 $bit_drains
