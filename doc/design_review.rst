@@ -192,6 +192,102 @@ was run as a short ngspice or Icarus case on those netlists, or measured in a
      - Row ``logic_bench``. Its case of 100.49 units with +6 mV and 25 ns
        must end on code 54.
 
+Review after sign-off
+---------------------
+
+With both configurations signed off, the drawn core was read as a layout
+reviewer reads one (centroids from the placement, capacitances from the
+extracted netlist), the whole of CI was timed on a clean clone, and the next
+phase (every block drawn, then sleep mode) was tried in short ngspice runs on
+the landed netlists. Cases 22 to 25 belong to sleep mode, which is not built
+yet, and stand open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17: the drivers that set I1 and I2 sat far from the diodes they are
+       compared with (lntc4 M2 53.26 um from the centroid of its ten NG units,
+       lntc5 M3 35.77 um from its stack), so a gradient across the core
+       became an error after calibration.
+     - major
+     - M2 sits at the centre of the middle NG row, one device, with that
+       row's units lifted to its centre line. M3 sits in the middle of the
+       stack row, lifted to the stack's centre line. Both distances are now
+       0.000 um. Splitting M2 into W 2.06 um fingers was tried and dropped,
+       because that width falls in another model bin (doc/failures.rst).
+     - The centroid and distance lines that ``make layout`` prints. Every row
+       of signoff/iref.toml on the redrawn core.
+   * - 18: NG5 ran on two metal2 tracks over the n-well (8.13 fF to VDD), and
+       IDIFF and NG4 ran on adjacent metal3 columns (6.31 fF).
+     - minor
+     - The two PMOS on NG5 stand at the right edge beside NG5's column, now
+       on the right, so NG5 crosses the well only in short stubs (4.85 fF to
+       VDD). A VSS column between IDIFF and NG4, tied to every VSS rail,
+       leaves no capacitance between them in the extraction.
+     - The extracted netlist of iref_core (values in the README). Row
+       supply_noise at every corner. Sleep-mode noise is open with sleep
+       mode.
+   * - 19: the core had no guard ring.
+     - major
+     - The substrate rails and the well rails run out to strips at both
+       edges that join them, a p+ ring around the NMOS rows tied to VSS and
+       an n+ ring inside the well tied to VDD. Every drawn block gets the same
+       rings from layout/rows.tcl.
+     - DRC and LVS of each drawn block; the rings in doc/iref_core.png.
+   * - 20: each rail joined its column through one via1 and one via2.
+     - minor
+     - ``rail_joint`` in layout/rows.tcl draws two via1 and two via2 cuts at
+       every rail joint (two of each counted in the GDS at the VSS joint of
+       the lowest rail).
+     - DRC and LVS of each drawn block.
+   * - 21: ``.ci/run`` cost 268 CPU-minutes, past a 2-core machine's limit.
+     - major
+     - The temperature and supply sweeps start each sweep from its own
+       operating point, the comparator's offset comes from one operating
+       point in a bench of its own that carries the 30 samples, the system
+       benches use KLU, DC analyses drop the wiring capacitors, and the trim
+       mirror is simulated with its parallel fingers merged.
+     - ``/usr/bin/time`` on ``.ci/run`` in a clean clone, with the README's
+       table of CPU-seconds by bench.
+   * - 22: a sample switch between the subtracter and the trim mirror's gate
+       line leaves the input diode on the held line.
+     - blocker
+     - Open. Sleep mode is the next phase and is not built.
+     - None yet.
+   * - 23: a header-gated core is fed backwards by the input diode, and the
+       unselected bits dump current in sleep.
+     - blocker
+     - Open. Sleep mode is the next phase and is not built.
+     - None yet.
+   * - 24: at wake the switch's outer node overshoots and the open switch
+       leaks onto the held line.
+     - major
+     - Open. Sleep mode is the next phase and is not built.
+     - None yet.
+   * - 25: only pfet_01v8_lvt conducts at every corner as the sample switch.
+     - major
+     - Open. Sleep mode is the next phase and is not built.
+     - None yet.
+   * - 26: ``make powerup`` ran the 30 mismatch samples as well.
+     - minor
+     - ``make powerup`` runs the typical power-up alone, and
+       ``make powerup-mismatch`` runs the samples.
+     - ``make powerup`` from a clean clone.
+   * - 27: the datasheet gave no noise and no trim transfer.
+     - minor
+     - A noise bench (``records/iref_datasheet.toml``, run by
+       ``make datasheet``) gives the density, the rms in two bands and the
+       largest contributors at three corners. The trim mirror's own bench
+       gives the transfer, DNL, INL and monotonicity. Supply rejection
+       against frequency and output compliance come with the next phase.
+     - Row trim_dnl in signoff/trim_mirror.toml at every corner. The noise
+       figures and curves in doc/datasheet.rst, with their run.
+
 Departures from the plan
 ------------------------
 
