@@ -100,6 +100,10 @@ def deck(title, env, circuit, control):
         "vsupply supply 0 {vdd}",
         "rsupply supply VDD 0.5",
         f".include {ROOT / 'benches/analog_drive.spice'}",
+        # A sweep point that falls back to gmin stepping can stop 1.5% off on
+        # Id at the default reltol (seen at ff_hot and 55 C), so the fit
+        # would fail on it. A tenfold tighter reltol holds every point.
+        ".option reltol=1e-4",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
