@@ -62,7 +62,6 @@ let tracking_pct = ($ramp_32 / $iout_32 - 1) * 100
 if plot > 0
   let code = vector(64)
   let iout_ua = iout * 1e6
-  set wr_singlescale
   set wr_vecnames
   wrdata trim.dat code iout_ua
 end

@@ -146,20 +146,97 @@ Curves
    Change of IOUT from its 27 C value at code 32 in the 30 fixed-seed
    mismatch samples at tt, extracted core.
 
+Noise
+-----
+
+The output current noise comes from ``.noise`` at code 32 into the standard
+load, with the sparse solver, at each corner's supply and temperature
+(``records/iref_datasheet.toml``, run by ``make datasheet``, NOISERUN, extracted
+blocks). Flicker noise of the two drivers that set I1 and I2 dominates the
+band that matters for biopotential front ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   NOISETABLE
+
+.. figure:: datasheet_noise.png
+
+   Output current noise density at code 32 at the three corners, extracted
+   blocks.
+
+Trim
+----
+
+The trim mirror alone, fed from an ideal 1.40 uA sink on IDIFF and with
+IRAMP held at 0.6 V, steps IOUT monotonically over all 64 codes at 27 C
+(``signoff/trim_mirror.toml``, TRIMRUN, extracted trim mirror).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   TRIMTABLE
+
+.. figure:: datasheet_trim.png
+
+   IOUT of the trim mirror alone against the code, and the error of each
+   step, at the three corners.
+
 Layout
 ------
 
+Every analog block is drawn in Magic from the kit's devices, with its matched
+groups in common centroid and a dummy at each end of every row. The areas are
+those that signoff measured in AREARUN.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 20
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+   * - iref_core
+     - 133.34 x 173.69
+     - 23,176
+   * - trim_mirror
+     - 139.42 x 337.97
+     - 47,137
+   * - comparator
+     - 76.36 x 95.75
+     - 7,312
+   * - ramp
+     - 168.37 x 64.10
+     - 10,793
+   * - all four
+     -
+     - 88,418
+
 .. figure:: iref_core.png
 
-   iref_core, the two sources and the subtracter, drawn in Magic. 124.9 um x
-   161.3 um (20,161 um2, as signoff measured it in run CI-109bbe6).
+   iref_core, the two sources and the subtracter.
 
-The core is drawn as one cell with every matched array in common centroid and
-a dummy at each end of every row. Its extracted wiring capacitance is 2,367 fF
-in all (the sum of the capacitors in the netlist that signoff extracted in
-run CI-109bbe6). The trim mirror, the ramp capacitor (ten 1.67 pF cap_mim_m3_1 squares)
-and the comparator are not drawn yet, and their figures come from schematics
-with estimated wire loads.
+.. figure:: trim_mirror.png
+
+   trim_mirror, the unit array above its cascodes, switches and decoupling.
+
+.. figure:: comparator.png
+
+   comparator.
+
+.. figure:: ramp.png
+
+   ramp, ten MIM squares and the reset switch.
 
 Integration notes
 -----------------
@@ -178,7 +255,8 @@ Integration notes
   sigma over 30 samples at tt, run CI-fece80b, schematic), on purpose, so
   that its delay on the 0.3 V/us ramp is cancelled.
 - Every figure here comes from simulation in ngspice with the kit's models.
-  ngspice has no periodic noise analysis, and no noise figure is given.
+  ngspice has no periodic noise analysis, so the noise figures hold for the
+  calibrated output with the comparator and the clock idle.
 
 The figures name their runs. PNGs are drawn by ``doc/datasheet_plots.py``
 (``make datasheet``), which runs the benches afresh and stamps each plot with

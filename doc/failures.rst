@@ -346,8 +346,77 @@ Ramp plate wiring counted twice
   Fix: each unit is contacted on a 1 um strip at one edge, joined by metal4
   bridges. The wiring on RAMP is 71 fF, 0.4% of the ramp.
 
+Supply square wave through the drawn trim mirror
+  Symptom: with the trim mirror drawn, supply_noise read 2.99%, 2.70% and
+  3.68% at tt, ss_cold and ff_hot, against 0.53% to 0.57% on the schematics.
+  Cause: IOUT had 33 fF to VDD and to nodes that follow it (the well under its
+  tracks, the X nodes of the array, VC). Each 1 ns supply edge then puts about
+  3.7 fC into the output, which is 3% of IOUT averaged over a 25 ns half
+  period. Dropping IOUT's capacitors alone from the netlist gave 0.45%.
+  Fix: the IOUT cascodes sit together beside IOUT's column, and IOUT takes
+  the track nearest its row, so IOUT has 20.6 fF in all and the row reads
+  1.92%, 1.64% and 2.22%.
+
+Comparator slow on its drawn output node
+  Symptom: the comparator alone read 34.2 ns of delay at ss_cold on its
+  first layout, against 16.1 ns on the schematic.
+  Cause: the second-stage output X ran on five full-width tracks and an edge
+  column (25 fF), and its time constant sets the lag, about 0.54 ns a
+  femtofarad.
+  Fix: X and Y run on metal3 spines inside the block, the detector is faster
+  (XMO1 L 1, XMO2 W 2), and the mirror's output side is 12.5% wider than its
+  input side instead of 10%. The block reads 13.6, 23.0 and 3.8 ns.
+
+Comparator bench fed ten times its bias
+  Symptom: the comparator alone read a negative delay on the schematic.
+  Cause: the bench's BIAS diode carried all of I2 (1.66 uA), but each lntc5
+  unit on BIAS carries I2 / 10, so the tail ran ten times fast and the early
+  trip led the crossing.
+  Fix: the diode carries 166 nA, as one lntc5 unit does.
+
+Trim mirror mostly routing
+  Symptom: the first trim mirror layout was 376 x 334 um, ten times the
+  ramp's area, for 1,700 um2 of unit gates.
+  Cause: every group was spread over all 13 unit rows, so every channel held
+  tracks for all 19 unit nets.
+  Fix: whole big groups fill rows of their own, IOUT and IRAMP rows taking
+  turns about the centre, and each channel holds only its rows' nets. The
+  block is 139 x 338 um.
+
+Trim steps at ss and ff on the schematic
+  Symptom: the trim bench read 0.24 LSB of DNL at ss_cold and 0.21 LSB at
+  ff_hot on the schematic, against 0.015 and 0.002 LSB on the layout.
+  Cause: the schematic writes each group as one device with nf fingers and
+  bit 0 as a single finger, and the kit's corner models give a W 0.5 um
+  single-finger device 4.2% less current a unit at ss than a multi-finger one.
+  The layout draws every unit as a finger of its own, so every unit is alike.
+  Fix: none needed. The layout's figure is the one signed off.
+
 CI budget
 ---------
+
+Drawn trim mirror four times slower
+  Symptom: with the trim mirror drawn, a powerup run took 242 CPU-seconds
+  instead of 50, and tempco 129 instead of 30.
+  Cause: the extraction holds each of the 534 fingers as a transistor of its
+  own, and about 1,700 wiring capacitors.
+  Fix: the system benches simulate the extraction with the parallel fingers
+  of each group merged into one instance with m and mult set to the count
+  (``layout/merge_parallel.py``). The kit scales each mismatch draw by
+  1 / sqrt(l w mult), so one draw has the spread of the group's sum. The
+  transient benches use KLU, which took a powerup run from 149 to 66
+  CPU-seconds with the same figures to the printed digit, and the DC benches
+  drop the capacitors.
+
+False point in the model's source sweep
+  Symptom: the model bench stopped at ff_hot with Id 1.54% off its fit to
+  I1 and N x I2, at 55 C and 1.8 V, once the trim mirror was redrawn.
+  Cause: that sweep point fell back to gmin stepping and stopped within the
+  default reltol of 1e-3 but 1.6% low on Id, which is a small difference of
+  two currents. The matrix order of the new extraction changed which point
+  fell back.
+  Fix: the model bench runs with reltol 1e-4, and every point lies on the
+  curve.
 
 Temperature sweeps solved cold at every point
   Symptom: a tempco run cost 145 to 183 CPU-seconds, and its run log showed
