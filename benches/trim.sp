@@ -49,8 +49,11 @@ repeat 64
   set code = "$&next"
 end
 
-* judge the steps against the end-point line
+* judge the steps against the end-point line, in a plot scaled by the code
+setplot new
 compose iout values $currents
+let code = vector(64)
+setscale code
 let lsb = (iout[63] - iout[0]) / 63
 let steps = iout[1,63] - iout[0,62]
 let dnl_lsb = vecmax(abs(steps / lsb - 1))
@@ -60,10 +63,10 @@ let monotonic = vecmin(steps) gt 0
 let iout_32_ua = $iout_32 * 1e6
 let tracking_pct = ($ramp_32 / $iout_32 - 1) * 100
 if plot > 0
-  let code = vector(64)
   let iout_ua = iout * 1e6
+  set wr_singlescale
   set wr_vecnames
-  wrdata trim.dat code iout_ua
+  wrdata trim.dat iout_ua
 end
 print dnl_lsb inl_lsb monotonic iout_32_ua tracking_pct
 .endc
