@@ -18,7 +18,7 @@ def runs(root):
         if log.name not in RUN_FILES or not log.is_file():
             continue
         folder = log.parent
-        times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
+        times = [path.lstat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
         parts = folder.relative_to(root).parts
         config = parts[0]
         name = parts[parts.index("spec") + 1] if "spec" in parts else parts[-2]

@@ -151,8 +151,8 @@ Noise
 
 The output current noise comes from ``.noise`` at code 32 into the standard
 load, with the sparse solver, at each corner's supply and temperature
-(``records/iref_datasheet.toml``, run by ``make datasheet``, NOISERUN, extracted
-blocks). Flicker noise of the two drivers that set I1 and I2 dominates the
+(``records/iref_datasheet.toml``, run by ``make datasheet`` on commit 295eb84,
+extracted blocks). The ppm figures are of IOUT at code 32. Flicker noise of the two drivers that set I1 and I2 dominates the
 band that matters for biopotential front ends.
 
 .. list-table::
@@ -163,7 +163,42 @@ band that matters for biopotential front ends.
      - tt
      - ss_cold
      - ff_hot
-   NOISETABLE
+   * - density at 1 Hz
+     - 1,451 pA/sqrt(Hz)
+     - 2,096 pA/sqrt(Hz)
+     - 1,020 pA/sqrt(Hz)
+   * - density at 10 Hz
+     - 404 pA/sqrt(Hz)
+     - 573 pA/sqrt(Hz)
+     - 292 pA/sqrt(Hz)
+   * - density at 100 Hz
+     - 122 pA/sqrt(Hz)
+     - 169 pA/sqrt(Hz)
+     - 92 pA/sqrt(Hz)
+   * - density at 1 kHz
+     - 43.5 pA/sqrt(Hz)
+     - 56.7 pA/sqrt(Hz)
+     - 35.4 pA/sqrt(Hz)
+   * - density at 10 kHz
+     - 23.1 pA/sqrt(Hz)
+     - 26.7 pA/sqrt(Hz)
+     - 21.5 pA/sqrt(Hz)
+   * - rms, 0.5 to 150 Hz
+     - 3.13 nA (557 ppm)
+     - 4.45 nA (838 ppm)
+     - 2.26 nA (374 ppm)
+   * - rms, 1 Hz to 100 kHz
+     - 7.12 nA (1,266 ppm)
+     - 8.48 nA (1,596 ppm)
+     - 6.41 nA (1,061 ppm)
+   * - IOUT at code 32
+     - 5.62 uA
+     - 5.31 uA
+     - 6.04 uA
+   * - largest contributors, 0.5 to 150 Hz
+     - lntc5 driver M3 36%, lntc4 driver M2 31%
+     - M3 45%, M2 28%
+     - M2 37%, M3 23%
 
 .. figure:: datasheet_noise.png
 
@@ -185,7 +220,26 @@ IRAMP held at 0.6 V, steps IOUT monotonically over all 64 codes at 27 C
      - tt
      - ss_cold
      - ff_hot
-   TRIMTABLE
+   * - largest step error (DNL)
+     - 0.0056 LSB
+     - 0.0152 LSB
+     - 0.0025 LSB
+   * - largest deviation from the end-point line (INL)
+     - 0.0046 LSB
+     - 0.0136 LSB
+     - 0.0025 LSB
+   * - monotonic
+     - yes
+     - yes
+     - yes
+   * - IOUT at code 32
+     - 5.611 uA
+     - 5.605 uA
+     - 5.613 uA
+   * - IRAMP against IOUT at code 32
+     - +0.030%
+     - +0.069%
+     - +0.013%
 
 .. figure:: datasheet_trim.png
 

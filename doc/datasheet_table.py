@@ -12,16 +12,17 @@ CORNERS = ["tt", "ss_cold", "ff_hot"]
 
 # Where each bench's figures come from
 SOURCES = {
-    "powerup": "extracted core",
-    "tempco": "extracted core",
-    "supply": "extracted core",
-    "psr": "extracted core",
-    "loop": "extracted core",
-    "startup": "extracted core",
-    "headroom": "extracted core",
-    "comparator": "schematic",
-    "ramp": "schematic",
-    "model": "model against extracted core",
+    "powerup": "extracted blocks",
+    "tempco": "extracted blocks",
+    "supply": "extracted blocks",
+    "psr": "extracted blocks",
+    "loop": "extracted blocks",
+    "startup": "extracted blocks",
+    "headroom": "extracted blocks",
+    "comparator": "extracted blocks",
+    "comparator_offset": "extracted blocks",
+    "ramp": "extracted ramp",
+    "model": "model against extracted blocks",
     "logic": "logic, Icarus",
     "flow": "layout of the SAR, OpenROAD",
 }

@@ -367,6 +367,26 @@ Comparator slow on its drawn output node
   (XMO1 L 1, XMO2 W 2), and the mirror's output side is 12.5% wider than its
   input side instead of 10%. The block reads 13.6, 23.0 and 3.8 ns.
 
+Comparator offset over its row on the extracted blocks
+  Symptom: comparator_offset read 4.37 mV sigma over the 30 samples at tt in
+  run CI-295eb84, against at most 4 mV. The schematics had read 3.51 mV.
+  Cause: the devices are the same, but the drawn blocks number their devices
+  in another order, so each fixed seed draws other values for each device.
+  Thirty samples estimate a sigma to about 13%, and the design's own sigma
+  lies near the limit.
+  Attempts, each on the whole system with the 30 samples and on the
+  comparator alone:
+  (1) diode loads, cross-coupled pair and copies at W 8 L 2 instead of W 6
+  L 1.5: 3.80 mV, but a delay of 33.3 ns alone at ss_cold and 37.5 ns in the
+  system at ff_hot;
+  (2) PMOS mirror at L 3 instead of L 2: 4.40 mV, a delay of 29.8 ns alone at
+  ss_cold, and an n-well spacing error;
+  (3) input pair at W 20 L 2.5 instead of W 16 L 2: 4.61 mV, and a crossing
+  error of 0.58% at ff_hot.
+  The loads dominate the offset, and their area slows the first stage.
+  Fix: none yet. The row stands on the pending list with its best figure,
+  4.37 mV, until the comparator gets a faster topology or an offset trim.
+
 Comparator bench fed ten times its bias
   Symptom: the comparator alone read a negative delay on the schematic.
   Cause: the bench's BIAS diode carried all of I2 (1.66 uA), but each lntc5
