@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""CPU-seconds by bench from the run folders of signoff."""
+"""Seconds by bench from the run folders of signoff."""
 
 # Every simulation runs on one thread, so a run folder's span, from its first
-# file to its last, stands for that run's CPU time. Checks that write no run
-# folder (DRC, LVS, extraction, the builds) are not counted here.
+# file to its last, stands for that run's CPU time. A fault's own folder holds
+# the log of its whole nested run, so only its build is counted there. Checks
+# that write no run folder (DRC, LVS, extraction, the main build) are not
+# counted here.
 
 import sys
 from collections import defaultdict
@@ -18,9 +20,15 @@ def runs(root):
         if log.name not in RUN_FILES or not log.is_file():
             continue
         folder = log.parent
-        times = [path.lstat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
         parts = folder.relative_to(root).parts
         config = parts[0]
+        if len(parts) >= 2 and parts[-2] == "faults":
+            build = folder / "build.log"
+            if log.name == "run.log" and build.is_file():
+                seconds = build.stat().st_mtime - (folder / "build.log.cmd").stat().st_mtime
+                yield config, f"{parts[-1]} (build)", seconds
+            continue
+        times = [path.lstat().st_mtime for path in folder.iterdir() if path.is_file() and not path.is_symlink()]
         name = parts[parts.index("spec") + 1] if "spec" in parts else parts[-2]
         if "faults" in parts:
             name = f"{parts[parts.index('faults') + 1]} ({name})"
@@ -36,7 +44,7 @@ def main():
     if not totals:
         print(f"error: no run folders under {root}")
         return 1
-    print("| Configuration | Bench or fault | Runs | CPU-seconds |")
+    print("| Configuration | Bench or fault | Runs | Seconds |")
     print("|---|---|---|---|")
     for key in sorted(totals, key=totals.get, reverse=True):
         print(f"| {key[0]} | {key[1]} | {counts[key]} | {totals[key]:.0f} |")

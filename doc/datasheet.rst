@@ -13,8 +13,8 @@ At power-up a successive-approximation search sets the code so that a copy of
 IOUT charges an on-chip 16.7 pF MIM capacitor to 0.6 V in two periods of the
 1 MHz clock. The output therefore follows the capacitor that sets the gm-C
 corners of the front end, and its absolute value moves with that capacitor's
-spread (the capacitance that the power-up bench measures is 11.6% low at
-ff_hot and 12.2% high at ss_cold, run CI-fece80b). The comparator is off once
+spread (the capacitance that the power-up bench measures is 11.5% low at
+ff_hot and 12.2% high at ss_cold, run CI-295eb84). The comparator is off once
 calibration is done.
 
 Ports
@@ -55,9 +55,8 @@ Power-up and calibration
 ------------------------
 
 The core starts by itself from a supply ramp of 10 us or 1 ms, and both
-sources settle within 4.1 us of the ramp's end at every corner (run
-CI-fece80b, extracted core). Release RST_N
-once the supply is up (the benches release it 2 us after a 10 us ramp).
+sources settle within 3.9 us of the ramp's end at every corner (run
+CI-295eb84, extracted blocks). Release RST_N once the supply is up (the benches release it 2 us after a 10 us ramp).
 
 After the release the search holds code 32 with the comparator enabled for 32
 clocks, so that the comparator and the ramp copy settle. Each of the six bits
@@ -66,13 +65,13 @@ ramp is released at the second edge, the comparator is sampled through a
 two-stage synchroniser at the fourth edge, and the bit is cleared at the sixth
 edge if the ramp had crossed 0.6 V. DONE rises 68 clocks after the release
 (79.5 clocks after the start of a 10 us supply ramp), with the comparator off
-and the code held. IOUT is within 0.1% of its final value at most 6.1 us
-after DONE (run CI-fece80b, extracted core).
+and the code held. IOUT is within 0.1% of its final value at most 8.2 us
+after DONE (run CI-295eb84, extracted blocks).
 
 .. figure:: datasheet_calibration.png
 
    RAMP and the code during calibration at tt, from the power-up bench with
-   the extracted core.
+   the extracted blocks.
 
 .. list-table:: Timing
    :header-rows: 1
@@ -80,26 +79,26 @@ after DONE (run CI-fece80b, extracted core).
 
    * - Parameter
      - Limit
-     - Run CI-fece80b, extracted core (tt / ss_cold / ff_hot)
+     - Run CI-295eb84, extracted blocks (tt / ss_cold / ff_hot)
    * - clocks from the start of a 10 us supply ramp to DONE
      - 300
      - 79.5 / 79.5 / 79.5
    * - settling of IOUT within 0.1% after DONE
      - 10 us
-     - 5.3 / 4.7 / 6.1 us
+     - 7.3 / 6.3 / 8.2 us
    * - start-up of lntc4 after a 10 us supply ramp
      - 20 us
-     - 2.2 / 4.1 / 0.9 us
+     - 2.1 / 3.9 / 0.1 us
    * - start-up of lntc5 after a 10 us supply ramp
      - 20 us
-     - 1.6 / 3.3 / 1.3 us
+     - 1.3 / 3.3 / 0.9 us
 
 Electrical characteristics
 --------------------------
 
 Every figure in the table below comes from one run of ``signoff run
-signoff/iref.toml``, made by ``.ci/run`` on a clean clone of commit fece80b
-(run CI-fece80b). The table is written from that run's figures by
+signoff/iref.toml``, made by ``.ci/run`` on a clean clone of commit 295eb84
+(run CI-295eb84). The table is written from that run's figures by
 ``doc/datasheet_table.py``. A row's figure is its worst value at each
 corner: the largest for a row with an upper limit, the smallest for one with
 a lower limit. The mismatch rows give the worst of 30 fixed-seed samples at
@@ -108,19 +107,23 @@ tt (or their sigma), and the logic and flow rows run once.
 Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, MIM capacitance high)
 and ff_hot (ff, 1.98 V, 85 C, MIM capacitance low). Calibration runs at 27 C
 at each corner's process and supply. The Source column gives what the figure
-comes from: the extracted core (with the trim mirror, ramp and comparator as
-schematics), schematics alone, the model, or the logic.
+comes from: the extracted blocks, the model, or the logic. One row is missed:
+the comparator's offset reads 4.37 mV sigma against at most 4 mV, and stands
+on the pending list.
 
 .. include:: datasheet_table.rst
 
-The drawn core has a configuration of its own, ``signoff/iref_core.toml``,
-which ends in SIGNOFF PASS in the same run: no DRC error, an LVS match, and
-the core's output into the trim mirror's input moving by 0.020%, 0.114% and
-0.085% over 1.62 to 1.98 V at tt, ss_cold and ff_hot.
+Each drawn block has a configuration of its own, which ends in SIGNOFF PASS
+in the same run: no DRC error, an LVS match, and its row on the extracted
+block. The core's output into the trim mirror's input moves by 0.020%,
+0.114% and 0.085% over 1.62 to 1.98 V, the trim mirror's largest step error
+is 0.0056, 0.0152 and 0.0025 LSB, the comparator alone decides 13.6, 23.0
+and 3.8 ns after its input crosses at 0.3 V/us, and the ramp alone starts
+from a pedestal of 0.080%, 0.095% and 0.071%, at tt, ss_cold and ff_hot.
 
 Other figures of the same run at tt, ss_cold and ff_hot: the untrimmed output
-at code 32 and 27 C is 5.62, 5.18 and 6.14 uA, the ramp capacitance that the
-power-up bench measures is 16.72, 18.76 and 14.79 pF, and the output after
+at code 32 and 27 C is 5.62, 5.17 and 6.14 uA, the ramp capacitance that the
+power-up bench measures is 16.77, 18.82 and 14.84 pF, and the output after
 calibration at 27 C is 5.06, 5.69 and 4.46 uA (codes 24, 40 and 10).
 
 Curves
@@ -129,22 +132,22 @@ Curves
 .. figure:: datasheet_temperature.png
 
    IOUT at code 32 against temperature at the three corners, on transistors
-   with the extracted core (solid) and from the real-number model (dashed).
+   with the extracted blocks (solid) and from the real-number model (dashed).
 
 .. figure:: datasheet_supply.png
 
-   IOUT at code 32 against supply at the three corners, extracted core.
+   IOUT at code 32 against supply at the three corners, extracted blocks.
 
 .. figure:: datasheet_square_wave.png
 
    IOUT at tt under a 100 mV, 20 MHz supply square wave with 1 ns edges,
-   at the calibrated code, extracted core. The row judges the average over
+   at the calibrated code, extracted blocks. The row judges the average over
    each half period, not the spikes at the supply's edges.
 
 .. figure:: datasheet_mismatch.png
 
    Change of IOUT from its 27 C value at code 32 in the 30 fixed-seed
-   mismatch samples at tt, extracted core.
+   mismatch samples at tt, extracted blocks.
 
 Noise
 -----
@@ -210,7 +213,7 @@ Trim
 
 The trim mirror alone, fed from an ideal 1.40 uA sink on IDIFF and with
 IRAMP held at 0.6 V, steps IOUT monotonically over all 64 codes at 27 C
-(``signoff/trim_mirror.toml``, TRIMRUN, extracted trim mirror).
+(``signoff/trim_mirror.toml``, run CI-295eb84, extracted trim mirror).
 
 .. list-table::
    :header-rows: 1
@@ -251,7 +254,7 @@ Layout
 
 Every analog block is drawn in Magic from the kit's devices, with its matched
 groups in common centroid and a dummy at each end of every row. The areas are
-those that signoff measured in AREARUN.
+those that signoff measured in run CI-295eb84.
 
 .. list-table::
    :header-rows: 1
@@ -298,16 +301,16 @@ Integration notes
 - The comparator draws 14 to 34 uA (23 uA at tt) while calibration runs, and
   nothing after DONE. These currents were measured on the schematic while
   the comparator was designed, not by a CI run or a row. The supply current
-  of 22.9 uA at tt (run CI-fece80b, extracted core) is taken after
+  of 22.9 uA at tt (run CI-295eb84, extracted blocks) is taken after
   calibration, output included.
 - The output is calibrated against the on-chip capacitor, so its absolute
   value follows the capacitor's spread (4.46 uA at ff_hot and 5.69 uA at
-  ss_cold after calibration, run CI-fece80b, extracted core).
+  ss_cold after calibration, run CI-295eb84, extracted blocks).
 - VREF must be 0.6 V. An error in VREF moves the calibrated output by the
   same fraction.
-- The comparator trips about 8 mV early on average (-8.2 mV mean and 3.5 mV
-  sigma over 30 samples at tt, run CI-fece80b, schematic), on purpose, so
-  that its delay on the 0.3 V/us ramp is cancelled.
+- The comparator trips about 8.5 mV early on average (-8.58 mV mean and
+  4.37 mV sigma over 30 samples at tt, run CI-295eb84, extracted blocks), on
+  purpose, so that its delay on the 0.3 V/us ramp is cancelled.
 - Every figure here comes from simulation in ngspice with the kit's models.
   ngspice has no periodic noise analysis, so the noise figures hold for the
   calibrated output with the comparator and the clock idle.
