@@ -272,7 +272,11 @@ configuration in `signoff/`):
 CI runs `bash .ci/run`, which installs what is missing and then runs
 `make check`. Run CI-295eb84 took 59 minutes on two cores (`taskset -c 0,1`)
 and 101.9 CPU-minutes by `/usr/bin/time` (6,021 s user and 91 s system),
-on a clean clone with an empty HOME. The table gives the seconds of every
+on a clean clone with an empty HOME. Run CI-440292a, the same code with the
+comparator's offset on the pending list, gave every figure of CI-295eb84 to
+the last digit, ended with exit 0 (SIGNOFF OPEN for signoff/iref.toml,
+SIGNOFF PASS for the four block configurations), and took 55 minutes and
+97.2 CPU-minutes (5,741 s user and 90 s system) on two cores. The table gives the seconds of every
 bench and fault run in that run, each the span of its run folder, written by
 `doc/cpu_table.py` from build/signoff. Every run is one ngspice or Icarus
 process on one thread, so a span is close to that run's CPU time, but runs
