@@ -190,7 +190,7 @@ PMOS on NG5 stand beside NG5's column at the right edge, so NG5 crosses the
 well only in short stubs, and a VSS column runs between the IDIFF and NG4
 columns.
 
-| Extracted capacitance of the core | Before | After |
+| Extracted capacitance of the core (`signoff extract`, before on commit 016cdbb, after on b925bb2) | Before | After |
 |---|---|---|
 | NG5 to VDD | 8.13 fF | 4.85 fF |
 | IDIFF to NG4 | 6.31 fF | none in the netlist |
@@ -270,47 +270,47 @@ configuration in `signoff/`):
     make check
 
 CI runs `bash .ci/run`, which installs what is missing and then runs
-`make check`. Run CI-295eb84 took 59 minutes on two cores (`taskset -c 0,1`)
-and 101.9 CPU-minutes by `/usr/bin/time` (6,021 s user and 91 s system),
-on a clean clone with an empty HOME. Run CI-440292a, the same code with the
-comparator's offset on the pending list, gave every figure of CI-295eb84 to
-the last digit, ended with exit 0 (SIGNOFF OPEN for signoff/iref.toml,
-SIGNOFF PASS for the four block configurations), and took 55 minutes and
-97.2 CPU-minutes (5,741 s user and 90 s system) on two cores. The table gives the seconds of every
-bench and fault run in that run, each the span of its run folder, written by
-`doc/cpu_table.py` from build/signoff. Every run is one ngspice or Icarus
-process on one thread, so a span is close to that run's CPU time, but runs
-that waited for a core count their wait too, which is why the spans add up to
-more than the run's CPU time. DRC, LVS, extraction and the builds are left out
-of the table.
+`make check`. The last run, CI-e408113, was made on a clean clone of commit
+e408113 with an empty HOME on all eight cores of this machine, and passed
+(exit 0, SIGNOFF OPEN for signoff/iref.toml with only the pending row open,
+SIGNOFF PASS for the four block configurations). It took 22 minutes and
+98.1 CPU-minutes by `/usr/bin/time` (5,805 s user and 83 s system). Runs
+CI-295eb84 and CI-440292a, on the same code and on two cores
+(`taskset -c 0,1`), took 59 and 55 minutes and 101.9 and 97.2 CPU-minutes.
+The table gives the seconds of every bench and fault run of run CI-e408113,
+each the span of its run folder, written by `doc/cpu_table.py` from
+build/signoff. Every run is one ngspice or Icarus process on one thread, so a
+span is close to that run's CPU time, but runs that waited for a core count
+their wait too. DRC, LVS, extraction and the builds are left out of the
+table.
 
 | Configuration | Bench or fault | Runs | Seconds |
 |---|---|---|---|
-| iref | powerup | 36 | 2796 |
-| iref | fault_circuit_model (model) | 3 | 1266 |
-| iref | tempco | 33 | 779 |
-| iref | model | 3 | 606 |
-| iref | comparator_offset | 30 | 259 |
-| trim_mirror | trim | 3 | 222 |
-| iref | flow | 1 | 219 |
-| iref | comparator | 3 | 111 |
-| iref | psr | 3 | 82 |
-| iref_core | core | 3 | 79 |
-| iref | startup | 6 | 64 |
-| iref | supply | 3 | 16 |
-| iref | fault_circuit (build) | 1 | 13 |
-| iref | fault_circuit_model (build) | 1 | 13 |
-| comparator | comparator_alone | 3 | 9 |
-| iref | headroom | 3 | 9 |
-| iref | loop | 3 | 6 |
-| ramp | ramp | 3 | 3 |
-| iref | fault_logic (logic) | 1 | 3 |
+| iref | powerup | 36 | 2915 |
+| iref | tempco | 33 | 723 |
+| iref | model | 3 | 594 |
+| iref | fault_circuit_model (model) | 3 | 476 |
+| trim_mirror | trim | 3 | 293 |
+| iref | flow | 1 | 167 |
+| iref | comparator_offset | 30 | 166 |
+| iref | psr | 3 | 104 |
+| iref | startup | 6 | 96 |
+| iref | comparator | 3 | 83 |
+| iref_core | core | 3 | 75 |
+| iref | supply | 3 | 14 |
+| iref | fault_circuit_model (build) | 1 | 10 |
+| iref | fault_circuit (build) | 1 | 9 |
+| iref | loop | 3 | 7 |
+| iref | headroom | 3 | 7 |
+| comparator | comparator_alone | 3 | 5 |
 | iref | logic | 1 | 3 |
-| iref | fault_circuit (ramp) | 3 | 2 |
+| iref | fault_logic (logic) | 1 | 2 |
+| ramp | ramp | 3 | 2 |
 | iref | ramp | 3 | 2 |
 | iref_core | fault_layout (build) | 1 | 1 |
+| iref | fault_circuit (ramp) | 3 | 1 |
 | iref | fault_logic (build) | 1 | 0 |
-| all | | 151 | 6564 |
+| all | | 151 | 5756 |
 
 The system benches use the KLU solver (a powerup run fell from 149 to 66
 CPU-seconds with the same figures), the DC sweeps start from seeded operating
@@ -319,17 +319,17 @@ one-point offset bench, and the trim mirror is simulated with its fingers
 merged (doc/failures.rst). The run before these changes, CI-fece80b, cost
 289 CPU-minutes with only the core drawn.
 
-Each change was held against the figures it replaced, at tt unless named:
+Each change was held against the figures it replaced, in `signoff sim` runs at tt (unless named) made on the working tree as each change was made, with the netlists named in each line:
 
 | Change | Before | After |
 |---|---|---|
-| tempco seeded (schematic blocks) | 2.0564%, 5.6233 uA, 183 CPU-s | 2.0564%, 5.6233 uA, 30 CPU-s |
-| comparator offset from one operating point (schematic, 30 samples) | sigma 3.5084 mV, 75 CPU-s a run | sigma 3.5103 mV, 10 CPU-s a run |
-| comparator delay and crossing without the offset sweep (schematic) | 10.682 / 13.386 / 14.389 ns, 0.1947 / 0.15135 / 0.33533% | the same to the printed digit |
-| supply seeded, without capacitors (drawn trim mirror) | 0.11581%, 183 CPU-s | 0.11583%, 8 CPU-s |
-| trim mirror fingers merged (tempco, powerup) | 2.0558%, 0.59415%, settle 7.7582 us | the same to the printed digit |
-| KLU for powerup | 0.59415%, 149 CPU-s | 0.59415%, 66 CPU-s |
-| model reltol 1e-4 instead of 1e-3 | ff_hot stopped on a false point | 0.1764 / 0.2315 / 0.5221% agreement |
+| tempco seeded (extracted core, schematic other blocks) | 2.0564%, 5.6233 uA, 183 CPU-s | 2.0564%, 5.6233 uA, 30 CPU-s |
+| comparator offset from one operating point (extracted core, schematic other blocks, 30 samples) | sigma 3.5084 mV, 75 CPU-s a run | sigma 3.5103 mV, 10 CPU-s a run |
+| comparator delay and crossing without the offset sweep (extracted core, schematic other blocks) | 10.682 / 13.386 / 14.389 ns, 0.1947 / 0.15135 / 0.33533% | the same to the printed digit |
+| supply seeded, without capacitors (extracted core and trim mirror) | 0.11581%, 183 CPU-s | 0.11583%, 8 CPU-s |
+| trim mirror fingers merged (tempco, powerup; extracted core and trim mirror) | 2.0558%, 0.59415%, settle 7.7582 us | the same to the printed digit |
+| KLU for powerup (extracted core and trim mirror) | 0.59415%, 149 CPU-s | 0.59415%, 66 CPU-s |
+| model reltol 1e-4 instead of 1e-3 (extracted blocks, three corners) | ff_hot stopped on a false point | 0.1764 / 0.2315 / 0.5221% agreement |
 
 The offset bench reads the trip point to within offset / (10 A) of its value,
 and the old three-pass sweep interpolated across 50 uV steps, so the nominal
